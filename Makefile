@@ -1,0 +1,73 @@
+# ==============================================================================
+# Makefile  build, channel run and tests of gleanfront
+# ==============================================================================
+
+SIGNOFF_CONFIG := signoff/gleanfront.toml
+BUILD          := build
+
+IVERILOG := $(shell command -v iverilog)
+VVP      := $(shell command -v vvp)
+TCLSH    := $(shell command -v tclsh)
+NGSPICE  := $(shell command -v ngspice)
+SIGNOFF  := $(shell command -v signoff)
+
+.PHONY: all build sim test test-rtl test-scripts signoff edc-mismatch clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+need = $(if $($(1)),,$(error $(2) not found on PATH))
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+build: $(BUILD)/rtl/gf_seq.vvp
+
+$(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
+	$(call need,IVERILOG,iverilog)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $<
+
+$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
+	$(call need,IVERILOG,iverilog)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Channel at typical
+# ------------------------------------------------------------------------------
+sim: build
+	$(call need,SIGNOFF,signoff)
+	$(call need,NGSPICE,ngspice)
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) chan --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: test-rtl test-scripts
+
+test-rtl: $(BUILD)/rtl/gf_seq_en_tb.vvp
+	$(call need,VVP,vvp)
+	$(VVP) -n $< | tee $(BUILD)/rtl/gf_seq_en_tb.log
+	grep -q '^PASS gf_seq_en_tb' $(BUILD)/rtl/gf_seq_en_tb.log
+
+test-scripts:
+	$(call need,TCLSH,tclsh)
+	$(call need,NGSPICE,ngspice)
+	$(TCLSH) tests/scripts/all.tcl
+
+# ------------------------------------------------------------------------------
+# Sign-off and recorded sweeps
+# ------------------------------------------------------------------------------
+signoff: build
+	$(call need,SIGNOFF,signoff)
+	$(SIGNOFF) run $(SIGNOFF_CONFIG)
+
+edc-mismatch: build
+	$(call need,SIGNOFF,signoff)
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) edc --corner tt --samples 10 | tee doc/runs/edc_mismatch.txt
+
+clean:
+	rm -rf $(BUILD)
