@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# post.tcl  figures of one bench run for signoff
+# ==============================================================================
+# Usage: tclsh scripts/post.tcl BENCH [RUN_FOLDER]
+# The run folder defaults to $SIGNOFF_DIR. Any missing or garbled result
+# stops with a non-zero exit, so no figure is printed from it.
+
+source [file join [file dirname [info script]] figures.tcl]
+
+proc print_figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc bench_chan {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    lassign [figures::need $values vo_417 vo_5k vo_21k] low mid full
+    set currents [figures::need $values idd_417 idd_5k idd_21k]
+    set sources [figures::need $values src_417 src_5k src_21k]
+
+    print_figure fs_v      $full
+    print_figure tz_norm   [figures::transimpedance_norm $low $full]
+    print_figure lin_pct   [figures::linearity_pct $low $mid $full]
+    print_figure idd_ua    [expr {[figures::largest_magnitude $currents] * 1e6}]
+    print_figure src_max_v [tcl::mathfunc::max {*}$sources]
+}
+
+proc bench_edc {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    set baselines [dict create]
+    set shifted [dict create]
+    foreach {resistance tag} {417 417 21300 21k} {
+        dict set baselines $resistance [lindex [figures::need $values vo_${tag}_0] 0]
+        dict set shifted $resistance [figures::need $values \
+            vo_${tag}_eap vo_${tag}_ean vo_${tag}_esp vo_${tag}_esn]
+    }
+    print_figure shift_pct [figures::shift_pct $baselines $shifted [dict get $baselines 21300]]
+}
+
+proc bench_netdc {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    set names {}
+    foreach tag {417 21k} {
+        foreach drive {pos neg} {
+            foreach electrode {ea_p ea_n} {
+                lappend names idc_${tag}_${drive}_${electrode}
+            }
+        }
+    }
+    print_figure idc_na [expr {[figures::largest_magnitude [figures::need $values {*}$names]] * 1e9}]
+}
+
+proc bench_offset {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    lassign [figures::need $values vo_short] output
+    print_figure vos_mv [expr {$output / $figures::gain * 1e3}]
+}
+
+proc bench_stab {folder} {
+    foreach {figure loops} {amp_pm_deg amp cmfb_pm_deg cmfb vtoi_pm_deg vtoi buf_pm_deg {buf_p buf_n}} {
+        set margins {}
+        foreach loop $loops {
+            lassign [figures::probe_loop_gain [file join $folder ${loop}_v.dat] \
+                                              [file join $folder ${loop}_i.dat]] frequencies gains
+            lappend margins [figures::phase_margin $frequencies $gains]
+        }
+        print_figure $figure [tcl::mathfunc::min {*}$margins]
+    }
+}
+
+proc bench_startup {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    lassign [figures::need $values ramp_end amp_dc] ramp_end amp_dc
+    lassign [figures::read_columns [file join $folder startup.dat] 4] times feedback - reference
+    print_figure settle_us [expr {[figures::settle_time $times $feedback $reference 0.02 $ramp_end] * 1e6}]
+    print_figure amp_dc_mv [expr {abs($amp_dc) * 1e3}]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: post.tcl BENCH \[RUN_FOLDER\]"
+    exit 2
+}
+set bench [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set folder [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts stderr "post.tcl: SIGNOFF_DIR is not set"
+    exit 2
+}
+if {[info commands bench_$bench] eq ""} {
+    puts stderr "post.tcl: unknown bench $bench"
+    exit 2
+}
+if {[catch {bench_$bench $folder} message]} {
+    puts stderr "post.tcl $bench: $message"
+    exit 1
+}

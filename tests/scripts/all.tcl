@@ -1,0 +1,177 @@
+# ==============================================================================
+# all.tcl  tests of the figure scripts
+# ==============================================================================
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set cases [file join $root tests cases]
+source [file join $root scripts figures.tcl]
+
+proc post {bench folder} {
+    set command [list [info nameofexecutable] [file join $::root scripts post.tcl] $bench $folder]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        return -code error $output
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Channel transfer
+# ------------------------------------------------------------------------------
+test chan-known {figures of a known straight channel with a 0.1 % bow} -body {
+    set figures [post chan [file join $cases chan_known]]
+    list [near [dict get $figures fs_v] 1.704 1e-6] \
+         [near [dict get $figures tz_norm] 1.0 1e-4] \
+         [near [dict get $figures lin_pct] 0.1 1e-4] \
+         [near [dict get $figures idd_ua] 95.0 1e-3] \
+         [near [dict get $figures src_max_v] 1.5 1e-6]
+} -result {1 1 1 1 1}
+
+test chan-swapped {worst supply current and source node in the other order} -body {
+    set figures [post chan [file join $cases chan_swapped]]
+    list [near [dict get $figures idd_ua] 95.0 1e-3] [near [dict get $figures src_max_v] 1.5 1e-6]
+} -result {1 1}
+
+test chan-garbled {a garbled value stops the script} -body {
+    post chan [file join $cases garbled]
+} -returnCodes error -match glob -result {*not a number*}
+
+test chan-failed {a failed measure stops the script} -body {
+    post chan [file join $cases failed]
+} -returnCodes error -match glob -result {*failed measure*}
+
+test chan-missing {a missing log stops the script} -body {
+    post chan [file join $cases no_such_run]
+} -returnCodes error -match glob -result {*no ngspice log*}
+
+test chan-sign {a reversed channel reads a negative transimpedance} -body {
+    near [figures::transimpedance_norm -0.03336 -1.704] -1.0 1e-4
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Electrode DC and net DC current
+# ------------------------------------------------------------------------------
+test edc-known {largest shift is 0.0004 V at 417 ohm over 1.6 V} -body {
+    set figures [post edc [file join $cases edc_known]]
+    near [dict get $figures shift_pct] 0.025 1e-6
+} -result 1
+
+test edc-orders {the worst shift is found in either order} -body {
+    set base [dict create 417 0.0 21300 1.0]
+    list [figures::shift_pct $base {417 {0.001 -0.003} 21300 {1.002}} 1.0] \
+         [figures::shift_pct $base {417 {-0.003 0.001} 21300 {1.002}} 1.0]
+} -result {0.3 0.3}
+
+test netdc-known {largest absolute mean current is 6.5 nA} -body {
+    set figures [post netdc [file join $cases netdc_known]]
+    near [dict get $figures idc_na] 6.5 1e-6
+} -result 1
+
+test netdc-missing {a run left out stops the script} -body {
+    post netdc [file join $cases edc_known]
+} -returnCodes error -match glob -result {*missing*}
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+# Exact margin of T0 / ((1 + j f / 1 kHz) (1 + j f / 1 MHz)) by bisection.
+proc two_pole_margin {gain} {
+    set low 1.0
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / (hypot(1.0, $middle / 1e3) * hypot(1.0, $middle / 1e6))}]
+        if {$magnitude > 1.0} { set low $middle } else { set high $middle }
+    }
+    set pi [expr {acos(-1.0)}]
+    return [expr {180.0 - (atan($low / 1e3) + atan($low / 1e6)) * 180.0 / $pi}]
+}
+
+proc write_probe_files {folder gain ratio} {
+    file mkdir $folder
+    set voltage [open [file join $folder loop_v.dat] w]
+    set current [open [file join $folder loop_i.dat] w]
+    for {set point 0} {$point <= 280} {incr point} {
+        set frequency [expr {10.0 ** (1.0 + $point / 40.0)}]
+        set loop [figures::complex_div [list $gain 0.0] \
+            [figures::complex_mul [list 1.0 [expr {$frequency / 1e3}]] [list 1.0 [expr {$frequency / 1e6}]]]]
+        # driver output resistance over load impedance, real
+        set tv [list [expr {[lindex $loop 0] + $ratio}] [lindex $loop 1]]
+        set ti [figures::complex_div [list [expr {1.0 + [lindex $loop 0]}] [lindex $loop 1]] [list $ratio 0.0]]
+        set i [figures::complex_div {-1.0 0.0} [list [expr {1.0 + [lindex $ti 0]}] [lindex $ti 1]]]
+        puts $voltage [format "%.10e %.10e %.10e %.10e %.10e %.10e" $frequency \
+            [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}] $frequency 1.0 0.0]
+        puts $current [format "%.10e %.10e %.10e" $frequency {*}$i]
+    }
+    close $voltage
+    close $current
+}
+
+test loop-synthetic {a loaded two-pole loop gives its exact margin} -body {
+    set folder [file join $root build tests loop_synthetic]
+    write_probe_files $folder 1100.0 0.1
+    lassign [figures::probe_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]] frequencies gains
+    set margin [figures::phase_margin $frequencies $gains]
+    list [near $margin [two_pole_margin 1000.0] 0.2] [expr {$margin > 30.0}]
+} -result {1 1}
+
+test loop-ngspice {an ideal two-pole loop in ngspice gives its exact margin} -body {
+    set folder [file join $root build tests loop_ngspice]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $cases ideal_loop.sp] $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b ideal_loop.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed: $message" }
+    lassign [figures::probe_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]] frequencies gains
+    set expected [two_pole_margin [expr {1000.0 * 0.5 * 20.0 / 21.0}]]
+    near [figures::phase_margin $frequencies $gains] $expected 0.5
+} -result 1
+
+test loop-never-crosses {a loop that never falls through 1 is an error} -body {
+    figures::phase_margin {1 10 100} {{10 0} {5 -1} {2 -2}}
+} -returnCodes error -match glob -result {*never falls*}
+
+test loop-garbled {a short row in a probe file is an error} -body {
+    set folder [file join $root build tests loop_garbled]
+    file mkdir $folder
+    set channel [open [file join $folder loop_v.dat] w]
+    puts $channel "1 2 3 4 5 6\n10 2 3 4 5"
+    close $channel
+    figures::read_columns [file join $folder loop_v.dat] 6
+} -returnCodes error -match glob -result {*expected 6 columns*}
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+test startup-known {bias last leaves the 2 % band 50 us after the ramp} -body {
+    set figures [post startup [file join $cases startup_known]]
+    list [near [dict get $figures settle_us] 50.0 1e-6] [near [dict get $figures amp_dc_mv] 12.5 1e-6]
+} -result {1 1}
+
+test startup-dead {a bias that never starts gives the whole span} -body {
+    near [figures::settle_time {0 1e-5 1e-4 2e-4} {0 0 0 0} {1.2 1.2 1.2 1.2} 0.02 1e-5] 1.9e-4 1e-12
+} -result 1
+
+test startup-missing {a missing waveform stops the script} -body {
+    post startup [file join $cases chan_known]
+} -returnCodes error -match glob -result {*missing*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed > 0} {
+    exit 1
+}
