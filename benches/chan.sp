@@ -3,39 +3,26 @@ gleanfront channel at 417 ohm, 5 kohm and 21.3 kohm
 .include ../circuits/gleanfront.spice
 .include cell.spice
 .include logic.spice
+.include channel.spice
 .include supplies.spice
 
-.param vddd=1.2
-.param rcell=417
-
-Xlogic vddd 0 rst_ctl en_ctl ph_p ph_n dum rest dem blk gf_logic
-Xdut   vdd 0 vddd vref ph_p ph_n dum rest dem blk ea_p ea_n es_p es_n out_p out_n gleanfront
-Xcell  ea_p ea_n es_p es_n 0 gf_cell rseg={rcell} rin={rcell}
-
-.option method=gear reltol=1e-4
+Xlow    d_ph_p d_ph_n d_dum d_rest d_dem d_blk out_low_p  out_low_n  gf_channel rseg=417   rin=417
+Xmid    d_ph_p d_ph_n d_dum d_rest d_dem d_blk out_mid_p  out_mid_n  gf_channel rseg=5000  rin=5000
+Xfull   d_ph_p d_ph_n d_dum d_rest d_dem d_blk out_full_p out_full_n gf_channel rseg=21300 rin=21300
 
 .control
-save out_p out_n vvdd#branch xdut.src
-tran 0.5u 4.012m 0 2u
-let vout = v(out_p) - v(out_n)
-meas tran vo_417 avg vout from=2.01171875m to=4.01171875m
-meas tran idd_417 avg vvdd#branch from=2.01171875m to=4.01171875m
-meas tran src_417 max xdut.src from=20u to=4.01171875m
-
-alterparam rcell=5000
-reset
-tran 0.5u 4.012m 0 2u
-let vout = v(out_p) - v(out_n)
-meas tran vo_5k avg vout from=2.01171875m to=4.01171875m
-meas tran idd_5k avg vvdd#branch from=2.01171875m to=4.01171875m
-meas tran src_5k max xdut.src from=20u to=4.01171875m
-
-alterparam rcell=21300
-reset
-tran 0.5u 4.012m 0 2u
-let vout = v(out_p) - v(out_n)
-meas tran vo_21k avg vout from=2.01171875m to=4.01171875m
-meas tran idd_21k avg vvdd#branch from=2.01171875m to=4.01171875m
-meas tran src_21k max xdut.src from=20u to=4.01171875m
+save out_low_p out_low_n out_mid_p out_mid_n out_full_p out_full_n
++ v.xlow.vvdd#branch v.xmid.vvdd#branch v.xfull.vvdd#branch
++ xlow.xdut.xexc.src xmid.xdut.xexc.src xfull.xdut.xexc.src
+tran 0.5u 4.21m 0 0.5u uic
+meas tran vo_417 avg v(out_low_p,out_low_n) from=2.20903125m to=4.20903125m
+meas tran vo_5k avg v(out_mid_p,out_mid_n) from=2.20903125m to=4.20903125m
+meas tran vo_21k avg v(out_full_p,out_full_n) from=2.20903125m to=4.20903125m
+meas tran idd_417 avg v.xlow.vvdd#branch from=2.20903125m to=4.20903125m
+meas tran idd_5k avg v.xmid.vvdd#branch from=2.20903125m to=4.20903125m
+meas tran idd_21k avg v.xfull.vvdd#branch from=2.20903125m to=4.20903125m
+meas tran src_417 max xlow.xdut.xexc.src from=205u to=4.20903125m
+meas tran src_5k max xmid.xdut.xexc.src from=205u to=4.20903125m
+meas tran src_21k max xfull.xdut.xexc.src from=205u to=4.20903125m
 .endc
 .end

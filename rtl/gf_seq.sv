@@ -48,6 +48,8 @@ module gf_seq (
     // ------------------------------------------------------------------------
     // Registered phases
     // ------------------------------------------------------------------------
+    // No demodulator control moves on a clock edge that moves the bridge. blk
+    // rises one tick before each bridge edge and dem turns one tick after it.
     logic [5:0] half_count;
     assign half_count = count_next[5:0];
 
@@ -68,8 +70,8 @@ module gf_seq (
             ph_n    <= running_next &&  count_next[6] && half_count != 0;
             dum     <= !running_next || half_count == 0;
             rest    <= !running_next;
-            dem     <= running_next && !count_next[6];
-            blk     <= !running_next || half_count < 6'(BLANK);
+            dem     <= running_next && (count_next - 7'd2) < 7'd64;
+            blk     <= !running_next || half_count < 6'(BLANK) || half_count == 6'd63;
         end
     end
 

@@ -35,8 +35,8 @@ module gf_seq_en_tb;
         expect_true(ph_n === (tick >= 65 && tick <= 127), $sformatf("ph_n at tick %0d", tick));
         expect_true(dum === (half == 0), $sformatf("dum at tick %0d", tick));
         expect_true(rest === 1'b0, $sformatf("rest at tick %0d", tick));
-        expect_true(dem === (tick <= 63), $sformatf("dem at tick %0d", tick));
-        expect_true(blk === (half <= 4), $sformatf("blk at tick %0d", tick));
+        expect_true(dem === (tick >= 2 && tick <= 65), $sformatf("dem at tick %0d", tick));
+        expect_true(blk === (half <= 4 || half == 63), $sformatf("blk at tick %0d", tick));
         expect_true(!(ph_p && ph_n), $sformatf("both bridge phases at tick %0d", tick));
     endtask
 

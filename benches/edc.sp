@@ -1,0 +1,39 @@
+gleanfront output shift under electrode DC
+
+.include ../circuits/gleanfront.spice
+.include cell.spice
+.include logic.spice
+.include channel.spice
+.include supplies.spice
+
+* ------------------------------------------------------------------------------
+* Channels
+* ------------------------------------------------------------------------------
+* Each resistance runs without electrode DC and with +-200 mV on each pair.
+X417_0     d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_417_0_p o_417_0_n gf_channel rseg=417 rin=417
+X417_eap   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_417_eap_p o_417_eap_n gf_channel rseg=417 rin=417 dc_ea_p=0.2
+X417_ean   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_417_ean_p o_417_ean_n gf_channel rseg=417 rin=417 dc_ea_p=-0.2
+X417_esp   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_417_esp_p o_417_esp_n gf_channel rseg=417 rin=417 dc_es_p=0.2
+X417_esn   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_417_esn_p o_417_esn_n gf_channel rseg=417 rin=417 dc_es_p=-0.2
+X21k_0     d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_21k_0_p o_21k_0_n gf_channel rseg=21300 rin=21300
+X21k_eap   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_21k_eap_p o_21k_eap_n gf_channel rseg=21300 rin=21300 dc_ea_p=0.2
+X21k_ean   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_21k_ean_p o_21k_ean_n gf_channel rseg=21300 rin=21300 dc_ea_p=-0.2
+X21k_esp   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_21k_esp_p o_21k_esp_n gf_channel rseg=21300 rin=21300 dc_es_p=0.2
+X21k_esn   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_21k_esn_p o_21k_esn_n gf_channel rseg=21300 rin=21300 dc_es_p=-0.2
+
+.control
+save o_417_0_p o_417_0_n o_417_eap_p o_417_eap_n o_417_ean_p o_417_ean_n o_417_esp_p o_417_esp_n o_417_esn_p o_417_esn_n
++ o_21k_0_p o_21k_0_n o_21k_eap_p o_21k_eap_n o_21k_ean_p o_21k_ean_n o_21k_esp_p o_21k_esp_n o_21k_esn_p o_21k_esn_n
+tran 0.5u 4.21m 0 0.5u uic
+meas tran vo_417_0 avg v(o_417_0_p,o_417_0_n) from=2.20903125m to=4.20903125m
+meas tran vo_417_eap avg v(o_417_eap_p,o_417_eap_n) from=2.20903125m to=4.20903125m
+meas tran vo_417_ean avg v(o_417_ean_p,o_417_ean_n) from=2.20903125m to=4.20903125m
+meas tran vo_417_esp avg v(o_417_esp_p,o_417_esp_n) from=2.20903125m to=4.20903125m
+meas tran vo_417_esn avg v(o_417_esn_p,o_417_esn_n) from=2.20903125m to=4.20903125m
+meas tran vo_21k_0 avg v(o_21k_0_p,o_21k_0_n) from=2.20903125m to=4.20903125m
+meas tran vo_21k_eap avg v(o_21k_eap_p,o_21k_eap_n) from=2.20903125m to=4.20903125m
+meas tran vo_21k_ean avg v(o_21k_ean_p,o_21k_ean_n) from=2.20903125m to=4.20903125m
+meas tran vo_21k_esp avg v(o_21k_esp_p,o_21k_esp_n) from=2.20903125m to=4.20903125m
+meas tran vo_21k_esn avg v(o_21k_esn_p,o_21k_esn_n) from=2.20903125m to=4.20903125m
+.endc
+.end

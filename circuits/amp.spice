@@ -1,0 +1,148 @@
+* ==============================================================================
+* amp.spice  capacitively coupled fully differential sense amplifier
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Bias voltages
+* ------------------------------------------------------------------------------
+.subckt amp_bias vdd vss ib_amp vbn vbpc vbnc vcm
+
+* reference diode
+XM0    ib_amp ib_amp vdd    vdd  sg13_hv_pmos w=16u   l=2u  ng=1 as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ 2.5 uA, low Vsg for tail headroom
+
+* NMOS sink bias
+XM1    vbn    ib_amp vdd    vdd  sg13_hv_pmos w=6.4u  l=2u  ng=1 as=3.84p ad=3.84p ps=14u   pd=14u   $ 1 uA
+XM2    vbn    vbn    vss    vss  sg13_hv_nmos w=12u   l=30u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ density of the fixed sinks
+
+* NMOS cascode bias
+XM3    vbnc   ib_amp vdd    vdd  sg13_hv_pmos w=3.2u  l=2u  ng=1 as=1.92p ad=1.92p ps=7.6u  pd=7.6u  $ 0.5 uA
+XM4    vbnc   vbnc   vss    vss  sg13_hv_nmos w=1u    l=20u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ weak diode, high Vgs
+
+* PMOS cascode bias
+XM5    vbpc   vbpc   vdd    vdd  sg13_hv_pmos w=1u    l=10u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ weak diode, high Vsg
+XM6    vbpc   vbn    vss    vss  sg13_hv_nmos w=6u    l=30u ng=1 as=3.6p  ad=3.6p  ps=13.2u pd=13.2u $ 0.5 uA, half of XM2
+
+* mid-supply reference
+XR0    vdd    vcm    vss    rppd w=0.5u l=3940u b=0                                                  $ 2 Mohm, matches XR1
+XR1    vcm    vss    vss    rppd w=0.5u l=3940u b=0                                                  $ 2 Mohm, 0.8 uA at 3.3 V
+
+Cw_ib_amp ib_amp vss 50f
+.ends amp_bias
+
+* ------------------------------------------------------------------------------
+* Folded-cascode OTA
+* ------------------------------------------------------------------------------
+.subckt amp_ota vdd vss inp inn outp outn cmfb vbp vbn vbpc vbnc
+
+* tail and input pair
+XM1    tail   vbp    vdd    vdd  sg13_hv_pmos w=204.8u l=2u ng=8  as=46.6p ad=38.9p ps=260u pd=208u $ 32 uA, low Vsd for input range
+XM2    foldn  inp    tail   tail sg13_hv_pmos w=1600u l=2.5u ng=32 as=319p ad=304p  ps=1713u pd=1612u $ 4000 um2 for flicker, wide for gm
+XM3    foldp  inn    tail   tail sg13_hv_pmos w=1600u l=2.5u ng=32 as=319p ad=304p  ps=1713u pd=1612u $ matches XM2
+
+* folding sinks
+XM4    foldn  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ 18 uA, long for flicker
+XM5    foldp  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ matches XM4
+XM6    foldn  cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1  as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 2 uA, small CMFB share for low noise
+XM7    foldp  cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1  as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ matches XM6
+
+* cascodes
+XM8    outn   vbnc   foldn  vss  sg13_hv_nmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ 4 uA, low Vdsat
+XM9    outp   vbnc   foldp  vss  sg13_hv_nmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ matches XM8
+XM10   outn   vbpc   topn   vdd  sg13_hv_pmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ 4 uA, low Vdsat
+XM11   outp   vbpc   topp   vdd  sg13_hv_pmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ matches XM10
+
+* load sources
+XM12   topn   vbp    vdd    vdd  sg13_hv_pmos w=116u  l=8u  ng=4  as=30.7p ad=22p   ps=176u  pd=118u  $ 4 uA, long for flicker
+XM13   topp   vbp    vdd    vdd  sg13_hv_pmos w=116u  l=8u  ng=4  as=30.7p ad=22p   ps=176u  pd=118u  $ matches XM12
+
+Cw_tail tail   vss 20f
+.ends amp_ota
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+.subckt amp_cmfb vdd vss outp outn vcm vbp cmfb
+
+* output averaging
+* The averaging resistors load each output with 4 Mohm, which sets the OTA
+* DC gain to about 1300. A differential-difference pair would avoid the load
+* but runs out of linear range long before the 0.95 V output swing.
+XR1    outp   average vss   rppd w=0.5u l=7880u b=0                                                   $ 4 Mohm, keeps gain loss small
+XR2    outn   average vss   rppd w=0.5u l=7880u b=0                                                   $ matches XR1
+XC1    outp   average cap_cmim w=25.8u l=25.8u                                                         $ 1 pF, bypass for CMFB speed
+XC2    outn   average cap_cmim w=25.8u l=25.8u                                                         $ matches XC1
+
+* error pair
+XM1    tail   vbp    vdd    vdd  sg13_hv_pmos w=25.6u l=2u  ng=1 as=15.4p ad=15.4p ps=52.4u pd=52.4u $ 4 uA
+XM2    sense  average tail  tail sg13_hv_pmos w=32u   l=2u  ng=1 as=19.2p ad=19.2p ps=65.2u pd=65.2u $ weak inversion, CMFB gain
+XM3    cmfb   vcm    tail   tail sg13_hv_pmos w=32u   l=2u  ng=1 as=19.2p ad=19.2p ps=65.2u pd=65.2u $ matches XM2
+
+* loads
+XM4    cmfb   cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 2 uA, copied 1:1 to the CMFB sinks
+XM5    sense  sense  vss    vss  sg13_hv_nmos w=12u   l=12u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ matches XM4
+
+Cw_average average vss 20f
+.ends amp_cmfb
+
+* ------------------------------------------------------------------------------
+* Feedback network
+* ------------------------------------------------------------------------------
+.subckt amp_feedback vdd vss rst_amp es_p es_n inp inn outp outn
+
+* input capacitors, 8 units each
+XCS1   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS2   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS3   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS4   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS5   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS6   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS7   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS8   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS9   es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS10  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS11  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS12  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS13  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS14  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS15  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+XCS16  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
+
+* feedback capacitors
+XCF1   outn   inp    cap_cmim w=63.2u l=63.2u                                                         $ one unit, gain of 8
+XCF2   outp   inn    cap_cmim w=63.2u l=63.2u                                                         $ one unit, gain of 8
+
+* pseudo-resistors
+* Gate and well of each pair sit on its middle node, so one device of the pair
+* is always at Vgs = 0 and sets the resistance. With the reset open the DC
+* operating point often fails to converge through these 1e12 ohm paths. Solve
+* it with rst_amp high, or add .option rshunt=1e17 in the testbench.
+XM1    midp1  midp1  outn   midp1 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ long, low leakage
+XM2    midp1  midp1  nodep  midp1 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+XM3    midp2  midp2  nodep  midp2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+XM4    midp2  midp2  inp    midp2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+XM5    midn1  midn1  outp   midn1 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+XM6    midn1  midn1  noden  midn1 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+XM7    midn2  midn2  noden  midn2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+XM8    midn2  midn2  inn    midn2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
+
+* reset switches
+* The switch well is tied to the output, so with the switch open its input-side
+* junction sits at nearly zero bias and leaks nothing into the summing node.
+XM9    outn   rst_b  inp    outn  sg13_hv_pmos w=10u  l=1u  ng=1 as=6p    ad=6p    ps=21.2u pd=21.2u $ a few kohm, small charge
+XM10   outp   rst_b  inn    outp  sg13_hv_pmos w=10u  l=1u  ng=1 as=6p    ad=6p    ps=21.2u pd=21.2u $ matches XM9
+XM11   rst_b  rst_amp vdd   vdd   sg13_hv_pmos w=1u   l=1u  ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ small inverter
+XM12   rst_b  rst_amp vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ small inverter
+
+Cw_inp  inp    vss 50f
+Cw_inn  inn    vss 50f
+.ends amp_feedback
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+.subckt amp vdd vss ib_amp rst_amp es_p es_n outp outn
+Xbias      vdd vss ib_amp vbn vbpc vbnc vcm                            amp_bias
+Xota       vdd vss inp inn outp outn cmfb ib_amp vbn vbpc vbnc         amp_ota
+Xcmfb      vdd vss outp outn vcm ib_amp cmfb                           amp_cmfb
+Xfeedback  vdd vss rst_amp es_p es_n inp inn outp outn                 amp_feedback
+.ends amp

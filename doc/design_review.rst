@@ -1,0 +1,117 @@
+==============================
+gleanfront design review
+==============================
+
+1. Result
+=========
+
+The plan of the channel was reviewed before any design work by reviewers who
+had only the specification and the plan, and a second time later by reading
+the plan against the specification. Each fault that could be shown with a
+concrete case is listed in the following table with its fix and the bench
+that covers it. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - netdc at ff_hot, 417 ohm, 200 mV drive-pair DC, bridge returned to
+       vss. The driven terminal falls 0.19 V to 0.28 V below vss, three off
+       NMOS switches conduct and add about 8 nA of net DC.
+     - serious
+     - The bridge low side and the dummy load return through about 40 kohm
+       of rppd, which carries the whole excitation and sits near 0.4 V.
+     - net_dc_current (netdc, 417 ohm and 21.3 kohm, +200 mV and -200 mV,
+       every corner, 10 samples)
+   * - R2
+     - en drops at c = 64. One unbalanced half period (4.9 nC) stays on the
+       double layers, and bursts at 10 Hz give 25 nA to 49 nA of mean DC.
+     - serious
+     - en low takes effect only after c = 127. Only rst_n aborts at once.
+     - Icarus test that drops en at c = 30, 64 and 100 and compares ph_p
+       and ph_n ticks in every burst (make test)
+   * - R3
+     - The input pair needs about 4000 um2 a device for flicker, so Cin is
+       about 8.4 pF and 16 pF of Cs divides the signal by 1.65. Noise reaches
+       19 nV/rtHz to 21 nV/rtHz, or the tail pushes supply to 119 uA.
+     - serious
+     - Cs = 48 pF, Cf = 6 pF, 32 uA tail inside a 50 uA amplifier.
+     - noise (every corner), supply_current (tt)
+   * - R4
+     - Enabling at ss_cold and 21.3 kohm lifts the sense common mode by
+       0.36 V plus 55 mV of double layer, so the inputs reach 1.85 V and the
+       pseudo-resistor stack sees 1.3 V.
+     - minor
+     - Input range 1.4 V to 1.95 V, input pair in its own n-well tied to its
+       source, pseudo-resistor R x Cf at least 1 s at 1.35 V.
+     - chan and edc at ss_cold, 21.3 kohm
+   * - R5
+     - With 2 pF of Cf the 3 sigma Cs/Cf ratio error is 0.12 %, which turns
+       0.1 V of drive-pair DC into a 0.062 % shift at ff_hot.
+     - minor
+     - Cf = 6 pF brings the shift near 0.037 %.
+     - make edc-mismatch (edc at tt, 10 samples, result recorded)
+   * - R6
+     - ph falls and dum rises on one clock edge through separate level
+       shifters. A skew above 15 ns to 65 ns lets the source node float to
+       the cascode limit.
+     - minor
+     - The exc drivers close the dummy switch before a bridge switch opens
+       and open it only after the next one has closed.
+     - exc_source_node (chan, source node below 2 V, every corner)
+   * - R7
+     - With vdd up and vddd at 0 V a cross-coupled shifter keeps a random
+       state, so the bridge can drive the cell or both legs can close.
+     - minor
+     - Every shifter powers up in the idle state.
+     - startup (vddd 20 us after vdd)
+   * - R8
+     - The double layer is off centre for the first 0.1 s of every start.
+     - minor
+     - None beyond R1, which keeps every terminal above vss. Benches
+       measure periods 3 and 4.
+     - netdc and edc, which run from reset
+   * - R9
+     - About 140 transients of 4 ms at 60 s each, and a 128 kHz analog clock
+       puts 1024 breakpoints into every run.
+     - minor
+     - The clock stays in the digital domain of the cosimulated sequencer
+       and the time step is bounded.
+     - CI time in the README
+   * - R10
+     - Both low sides closed in idle drive 200 mV of drive-pair DC through
+       the cell, about 100 nA.
+     - minor
+     - rest closes only the low-side switch of ea_p while idle.
+     - netdc, chan operating point
+   * - S1
+     - The netdc plan leaves out the amplifier. Its input capacitance, the
+       sense pads and the pads of the outer pair are charged through the cell
+       at every edge, which can take the net DC past 10 nA.
+     - serious
+     - netdc runs the whole channel, amplifier included, and the budget
+       counts every capacitance on the solution.
+     - net_dc_current
+   * - S2
+     - 200 mV of sense-pair DC at power-up, before Cs has charged, offsets
+       each amplifier output by 0.8 V, which clips at 3.0 V. Only the
+       pseudo-resistors would remove it, over seconds to minutes.
+     - serious
+     - A reset switch across each Cf is closed while the channel idles, so
+       Cs charges to the electrode DC before the first period.
+     - startup_amplifier (startup, uncharged Cs, 200 mV sense-pair DC)
+   * - S3
+     - A model built only from current, gain, offset and the low-pass time
+       constant is a straight line, so the model nonlinearity row reads zero
+       whatever the circuit does.
+     - serious
+     - The model must take the amplifier and buffer transfer curves at
+       several output levels and the source current against terminal
+       voltage, all from block runs at the same corner.
+     - model_nonlinearity, once the model is built (listed as pending)
