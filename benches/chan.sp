@@ -15,9 +15,12 @@ save out_low_p out_low_n out_mid_p out_mid_n out_full_p out_full_n
 + v.xlow.vvdd#branch v.xmid.vvdd#branch v.xfull.vvdd#branch
 + xlow.xdut.xexc.src xmid.xdut.xexc.src xfull.xdut.xexc.src
 tran 0.5u 4.21m 0 0.5u uic
-meas tran vo_417 avg v(out_low_p,out_low_n) from=2.20903125m to=4.20903125m
-meas tran vo_5k avg v(out_mid_p,out_mid_n) from=2.20903125m to=4.20903125m
-meas tran vo_21k avg v(out_full_p,out_full_n) from=2.20903125m to=4.20903125m
+let vo_417_diff = v(out_low_p) - v(out_low_n)
+meas tran vo_417 avg vo_417_diff from=2.20903125m to=4.20903125m
+let vo_5k_diff = v(out_mid_p) - v(out_mid_n)
+meas tran vo_5k avg vo_5k_diff from=2.20903125m to=4.20903125m
+let vo_21k_diff = v(out_full_p) - v(out_full_n)
+meas tran vo_21k avg vo_21k_diff from=2.20903125m to=4.20903125m
 meas tran idd_417 avg v.xlow.vvdd#branch from=2.20903125m to=4.20903125m
 meas tran idd_5k avg v.xmid.vvdd#branch from=2.20903125m to=4.20903125m
 meas tran idd_21k avg v.xfull.vvdd#branch from=2.20903125m to=4.20903125m

@@ -25,15 +25,25 @@ X21k_esn   d_ph_p d_ph_n d_dum d_rest d_dem d_blk o_21k_esn_p o_21k_esn_n gf_cha
 save o_417_0_p o_417_0_n o_417_eap_p o_417_eap_n o_417_ean_p o_417_ean_n o_417_esp_p o_417_esp_n o_417_esn_p o_417_esn_n
 + o_21k_0_p o_21k_0_n o_21k_eap_p o_21k_eap_n o_21k_ean_p o_21k_ean_n o_21k_esp_p o_21k_esp_n o_21k_esn_p o_21k_esn_n
 tran 0.5u 4.21m 0 0.5u uic
-meas tran vo_417_0 avg v(o_417_0_p,o_417_0_n) from=2.20903125m to=4.20903125m
-meas tran vo_417_eap avg v(o_417_eap_p,o_417_eap_n) from=2.20903125m to=4.20903125m
-meas tran vo_417_ean avg v(o_417_ean_p,o_417_ean_n) from=2.20903125m to=4.20903125m
-meas tran vo_417_esp avg v(o_417_esp_p,o_417_esp_n) from=2.20903125m to=4.20903125m
-meas tran vo_417_esn avg v(o_417_esn_p,o_417_esn_n) from=2.20903125m to=4.20903125m
-meas tran vo_21k_0 avg v(o_21k_0_p,o_21k_0_n) from=2.20903125m to=4.20903125m
-meas tran vo_21k_eap avg v(o_21k_eap_p,o_21k_eap_n) from=2.20903125m to=4.20903125m
-meas tran vo_21k_ean avg v(o_21k_ean_p,o_21k_ean_n) from=2.20903125m to=4.20903125m
-meas tran vo_21k_esp avg v(o_21k_esp_p,o_21k_esp_n) from=2.20903125m to=4.20903125m
-meas tran vo_21k_esn avg v(o_21k_esn_p,o_21k_esn_n) from=2.20903125m to=4.20903125m
+let vo_417_0_diff = v(o_417_0_p) - v(o_417_0_n)
+meas tran vo_417_0 avg vo_417_0_diff from=2.20903125m to=4.20903125m
+let vo_417_eap_diff = v(o_417_eap_p) - v(o_417_eap_n)
+meas tran vo_417_eap avg vo_417_eap_diff from=2.20903125m to=4.20903125m
+let vo_417_ean_diff = v(o_417_ean_p) - v(o_417_ean_n)
+meas tran vo_417_ean avg vo_417_ean_diff from=2.20903125m to=4.20903125m
+let vo_417_esp_diff = v(o_417_esp_p) - v(o_417_esp_n)
+meas tran vo_417_esp avg vo_417_esp_diff from=2.20903125m to=4.20903125m
+let vo_417_esn_diff = v(o_417_esn_p) - v(o_417_esn_n)
+meas tran vo_417_esn avg vo_417_esn_diff from=2.20903125m to=4.20903125m
+let vo_21k_0_diff = v(o_21k_0_p) - v(o_21k_0_n)
+meas tran vo_21k_0 avg vo_21k_0_diff from=2.20903125m to=4.20903125m
+let vo_21k_eap_diff = v(o_21k_eap_p) - v(o_21k_eap_n)
+meas tran vo_21k_eap avg vo_21k_eap_diff from=2.20903125m to=4.20903125m
+let vo_21k_ean_diff = v(o_21k_ean_p) - v(o_21k_ean_n)
+meas tran vo_21k_ean avg vo_21k_ean_diff from=2.20903125m to=4.20903125m
+let vo_21k_esp_diff = v(o_21k_esp_p) - v(o_21k_esp_n)
+meas tran vo_21k_esp avg vo_21k_esp_diff from=2.20903125m to=4.20903125m
+let vo_21k_esn_diff = v(o_21k_esn_p) - v(o_21k_esn_n)
+meas tran vo_21k_esn avg vo_21k_esn_diff from=2.20903125m to=4.20903125m
 .endc
 .end

@@ -56,7 +56,7 @@ Rblk     o_blk  blk  2k
 * ------------------------------------------------------------------------------
 * Models
 * ------------------------------------------------------------------------------
-* The bridges give 10 ns edges. With 1 ns edges ngspice stops with a time
+* The bridges give 100 ns edges. With 1 ns edges ngspice stops with a time
 * step too small when several channels switch on the same edge.
 * The sequencer's outputs leave 2 us after each clock edge, which is the
 * largest analog step. d_cosim then never has to cut back a step that it has
@@ -67,4 +67,4 @@ Rblk     o_blk  blk  2k
 .model gf_inverter    d_inverter
 .model gf_or          d_or
 .model gf_and         d_and
-.model gf_bridge      dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=10n t_fall=10n
+.model gf_bridge      dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=100n t_fall=100n

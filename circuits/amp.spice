@@ -126,12 +126,11 @@ XM7    midn2  midn2  noden  midn2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p
 XM8    midn2  midn2  inn    midn2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
 
 * reset switches
-* The switch well is tied to the output, so with the switch open its input-side
-* junction sits at nearly zero bias and leaks nothing into the summing node.
-XM9    outn   rst_b  inp    outn  sg13_hv_pmos w=10u  l=1u  ng=1 as=6p    ad=6p    ps=21.2u pd=21.2u $ a few kohm, small charge
-XM10   outp   rst_b  inn    outp  sg13_hv_pmos w=10u  l=1u  ng=1 as=6p    ad=6p    ps=21.2u pd=21.2u $ matches XM9
-XM11   rst_b  rst_amp vdd   vdd   sg13_hv_pmos w=1u   l=1u  ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ small inverter
-XM12   rst_b  rst_amp vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ small inverter
+* NMOS in the substrate, so neither junction can forward-bias when the output
+* swings below the summing node and discharge Cf. A PMOS with its well on the
+* output does exactly that on every negative half period.
+XM9    outn   rst_amp inp    vss   sg13_hv_nmos w=4u   l=0.5u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ about 20 kohm at 1.65 V, small charge
+XM10   outp   rst_amp inn    vss   sg13_hv_nmos w=4u   l=0.5u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ matches XM9
 
 Cw_inp  inp    vss 50f
 Cw_inn  inn    vss 50f

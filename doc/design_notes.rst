@@ -1,0 +1,103 @@
+=======================
+gleanfront design notes
+=======================
+
+1. Circuit failures
+===================
+
+Each failure met while the blocks were designed is listed in the following
+table with its cause and the fix that was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - amp
+     - Input noise of 26 nV/rtHz at 1 kHz.
+     - Flicker noise of the short NMOS folding sinks.
+     - Fixed sinks of 30 um length carry 18 uA and only 2 uA is under CMFB
+       control, which gives 20.9 nV/rtHz.
+   * - amp
+     - The output common mode wandered from 1.71 V to 1.94 V with a large
+       square wave.
+     - The differential-pair CMFB ran out of linear range at full swing.
+     - Resistive averaging (two 4 Mohm rppd) into one error pair. The load
+       costs about 0.9 % of gain.
+   * - amp
+     - The gain drops to about 4 within tens of microseconds of a large
+       input step and the output mean drifts (startup bench, 21.3 kohm with
+       200 mV of sense-pair DC).
+     - The pseudo-resistor stacks conduct once the input common mode moves
+       by several hundred millivolts against the output, so R x Cf falls
+       far below 1 s.
+     - Not fixed yet. The stack needs more devices in series or a bias that
+       tracks the input common mode. Listed as unmet.
+   * - buf
+     - Both followers railed at vdd.
+     - The input gates were swapped, which made the loops positive.
+     - Gates exchanged.
+   * - buf
+     - 36 degrees of margin on the NMOS-input follower.
+     - A 20 kohm Miller zero resistor left the zero in the right half plane.
+     - About 50 kohm, giving 64 degrees.
+   * - demod
+     - With vddd at 0 V the low node of a level shifter floated to 0.6 V
+       and drew 7.4 uA at ff_hot.
+     - The cross-coupled pull-ups had nothing holding the low side.
+     - Weak NMOS keepers make the latch fully static.
+   * - exc
+     - The two half periods carried unequal charge in the first block test.
+     - The inner electrodes of the test cell were tied to ground and
+       leaked cell current.
+     - Test cell corrected. The block itself was not changed.
+   * - gf_seq
+     - The channel stopped converging when demodulator and bridge controls
+       moved on the same clock edge.
+     - Two regenerative circuits switched at once through shared supplies.
+     - blk rises one tick before each bridge edge (c = 63 and 127) and dem
+       turns one tick after it (c = 2 and 66). Tracking is 58 ticks a half.
+
+2. Simulation failures
+======================
+
+These failures come from the simulator and the benches, not from the
+circuits. They are recorded because each one shaped the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix or status
+   * - The sequencer outputs read 0 at the operating point.
+     - d_cosim starts every output at 0 and Icarus sees rst_n only at the
+       first clock edge.
+     - dum, rest and blk are forced high by digital gates while rst_n is low.
+   * - "time reversal in Icarus Shim VPI" at the first phase edges.
+     - d_cosim cut back an analog step after it had run Icarus through it.
+     - The sequencer's outputs leave 2 us after each clock edge, which is
+       not less than the largest analog step.
+   * - A second d_cosim instance got no ports, and a run after ``reset``
+       got no phases.
+     - Icarus runs once in an ngspice process and can't be restarted.
+     - One sequencer drives all channels of a bench side by side.
+   * - The plain operating point fails, and a transient operating point
+       leaves the amplifier unsettled.
+     - The pseudo-resistors and the held demodulator nodes have almost no
+       DC path.
+     - Every channel bench starts from zero (``uic``) with vdd ramped over
+       10 us, vddd 20 us later, and idles in reset until 200 us.
+   * - "Timestep too small" at a phase edge, after 0.2 ms to 3.2 ms of a
+       4 ms run. The node named changes from run to run (vdd, dum, a shifter
+       node) and the failing edge moves with the time step, the edge rate,
+       the integration method and the number of channels.
+     - Not found. Runs with the same phases from plain PWL sources fail in
+       the same way, so the sequencer is not the cause.
+     - Open. Bridge edges of 10 ns, a 0.5 us maximum step and the
+       trapezoidal method make it rarer but do not remove it. The channel
+       rows stay unmeasured and are listed as such.
