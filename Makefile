@@ -11,7 +11,7 @@ TCLSH    := $(shell command -v tclsh)
 NGSPICE  := $(shell command -v ngspice)
 SIGNOFF  := $(shell command -v signoff)
 
-.PHONY: all build sim test test-rtl test-scripts signoff edc-mismatch clean
+.PHONY: all build sim plot test test-rtl test-scripts signoff edc-mismatch clean
 
 all: build
 
@@ -42,6 +42,15 @@ sim: build
 	$(call need,SIGNOFF,signoff)
 	$(call need,NGSPICE,ngspice)
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) chan --corner tt
+
+# One excitation period at 21.3 kohm from the last channel run, periods
+# counted from 209.03125 us
+CHAN_RUN := $(BUILD)/signoff/gleanfront.sim.chan/spec/chan/tt
+
+plot:
+	$(call need,TCLSH,tclsh)
+	test -f $(CHAN_RUN)/chan_period.dat || { echo "plot: run make sim first" >&2; exit 1; }
+	$(TCLSH) scripts/plot_period.tcl $(CHAN_RUN)/chan_period.dat 2.20903125e-3 doc/period.png
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -14,6 +14,7 @@ Xfull   d_ph_p d_ph_n d_dum d_rest d_dem d_blk out_full_p out_full_n gf_channel 
 save out_low_p out_low_n out_mid_p out_mid_n out_full_p out_full_n
 + v.xlow.vvdd#branch v.xmid.vvdd#branch v.xfull.vvdd#branch
 + xlow.xdut.xexc.src xmid.xdut.xexc.src xfull.xdut.xexc.src
++ xfull.xdut.outp xfull.xdut.outn xfull.xdut.dmp xfull.xdut.dmn
 tran 0.5u 4.21m 0 0.5u uic
 let vo_417_diff = v(out_low_p) - v(out_low_n)
 meas tran vo_417 avg vo_417_diff from=2.20903125m to=4.20903125m
@@ -27,5 +28,10 @@ meas tran idd_21k avg v.xfull.vvdd#branch from=2.20903125m to=4.20903125m
 meas tran src_417 max xlow.xdut.xexc.src from=205u to=4.20903125m
 meas tran src_5k max xmid.xdut.xexc.src from=205u to=4.20903125m
 meas tran src_21k max xfull.xdut.xexc.src from=205u to=4.20903125m
+
+* one period at full scale for the datasheet plot
+let amp_full = v(xfull.xdut.outp) - v(xfull.xdut.outn)
+let demod_full = v(xfull.xdut.dmp) - v(xfull.xdut.dmn)
+wrdata chan_period.dat amp_full demod_full vo_21k_diff
 .endc
 .end

@@ -8,7 +8,8 @@
 * The pull-up is a sub-uA current source that draws only while the input is
 * high, and the output stays defined with the core supply off. The slow rise of
 * node sense delays every release by about 45 ns while assertion passes in a few
-* ns, which gives the make-before-break overlap.
+* ns, which gives the make-before-break overlap. With its wire load the rise
+* takes about 200 ns.
 .subckt exc_shifter vdd vss pmirror in out out_b
 XM1    sense  in      vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ wins over pull-up at 1.08 V input
 XM2    sense  pmirror vdd    vdd  sg13_hv_pmos w=0.5u l=4u    ng=1 as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u  $ 1/16 of mirror unit, 0.2 uA
@@ -16,6 +17,9 @@ XM3    out    sense   vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.6p  ad=0
 XM4    out    sense   vdd    vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ small load on sense
 XM5    out_b  out     vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ minimum, restores edge
 XM6    out_b  out     vdd    vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=1.2p  ad=1.2p  ps=5.2u  pd=5.2u  $ balanced with XM5
+
+* wire load
+Cw_sense    sense    vss 20f
 .ends exc_shifter
 
 * ------------------------------------------------------------------------------

@@ -29,13 +29,13 @@ table with its cause and the fix that was made.
        costs about 0.9 % of gain.
    * - amp
      - The gain drops to about 4 within tens of microseconds of a large
-       input step and the output mean drifts (startup bench, 21.3 kohm with
-       200 mV of sense-pair DC).
-     - The pseudo-resistor stacks conduct once the input common mode moves
-       by several hundred millivolts against the output, so R x Cf falls
-       far below 1 s.
-     - Not fixed yet. The stack needs more devices in series or a bias that
-       tracks the input common mode. Listed as unmet.
+       input step, and the output mean drifts by 110 mV (startup bench,
+       21.3 kohm with 200 mV of sense-pair DC).
+     - The reset switches were PMOS with the well tied to the output. When
+       the output swings 0.5 V below the summing node, the drain junction on
+       the summing node conducts and discharges Cf.
+     - NMOS reset switches in the substrate. Their junctions stay reverse
+       biased at any swing, and the startup bench now reads 0.3 mV.
    * - buf
      - Both followers railed at vdd.
      - The input gates were swapped, which made the loops positive.
