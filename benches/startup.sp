@@ -9,7 +9,7 @@ gleanfront start-up from a cold supply with sense-pair DC
 * ------------------------------------------------------------------------------
 * Each ramp is cut into 100 segments, which holds the time step below 0.1 us
 * while the bias kicks itself on. ngspice loses convergence there with
-* longer steps.
+* longer steps. vdd carries 200 pF of chip decoupling.
 * The channel idles in reset until 200 us, so the first count c = 0 falls on
 * the clock edge at 207.03125 us. With the 2 us output delay of the sequencer
 * the second period spans 1.20903125 ms to 2.20903125 ms.
@@ -32,6 +32,7 @@ Vvdd    vdd_in  0      pwl
 + 9.9u {vdd*0.89} 10u {vdd*0.90} 10.1u {vdd*0.91} 10.2u {vdd*0.92} 10.3u {vdd*0.93} 10.4u {vdd*0.94}
 + 10.5u {vdd*0.95} 10.6u {vdd*0.96} 10.7u {vdd*0.97} 10.8u {vdd*0.98} 10.9u {vdd*0.99} 11u {vdd*1.00}
 Rvdd    vdd_in  vdd    1
+Cdec    vdd     0      200p
 Vvddd   vddd_in 0      pwl
 + 0u 0 21u 0 21.1u {vddd*0.01} 21.2u {vddd*0.02} 21.3u {vddd*0.03} 21.4u {vddd*0.04}
 + 21.5u {vddd*0.05} 21.6u {vddd*0.06} 21.7u {vddd*0.07} 21.8u {vddd*0.08} 21.9u {vddd*0.09} 22u {vddd*0.10}

@@ -92,12 +92,20 @@ circuits. They are recorded because each one shaped the benches.
        DC path.
      - Every channel bench starts from zero (``uic``) with vdd ramped over
        10 us, vddd 20 us later, and idles in reset until 200 us.
-   * - "Timestep too small" at a phase edge, after 0.2 ms to 3.2 ms of a
-       4 ms run. The node named changes from run to run (vdd, dum, a shifter
-       node) and the failing edge moves with the time step, the edge rate,
-       the integration method and the number of channels.
-     - Not found. Runs with the same phases from plain PWL sources fail in
-       the same way, so the sequencer is not the cause.
-     - Open. Bridge edges of 10 ns, a 0.5 us maximum step and the
-       trapezoidal method make it rarer but do not remove it. The channel
-       rows stay unmeasured and are listed as such.
+   * - "Timestep too small" during the supply ramp, near vdd = 1.3 V, in
+       some mismatch samples.
+     - The bias start-up kick is a fast regenerative event, and with steps
+       of 0.5 us ngspice could not follow it. Which sample failed changed
+       with the step history.
+     - Each supply ramp is cut into 100 segments, which holds the step
+       below 0.1 us while the bias starts. The sense node of each exc level
+       shifter also got its 20 fF wire load.
+   * - "Timestep too small" at phase edges after 0.2 ms to 3 ms.
+     - Several causes together: the forward-biased reset-switch junctions
+       of the amplifier (see section 1), bridge edges of 1 ns, and Gear
+       integration.
+     - NMOS reset switches, bridge edges of 100 ns into 2 kohm, trapezoidal
+       integration and a 0.5 us largest step. The 100 ns edges are slower
+       than the 1 ns of the bench plan. They still sit far inside the 7.8 us
+       tick, and the make-before-break overlap of exc is set by its own
+       shifters.
