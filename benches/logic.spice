@@ -58,8 +58,8 @@ Rblk     o_blk  blk  2k
 * ------------------------------------------------------------------------------
 * The bridges give 100 ns edges. With 1 ns edges ngspice stops with a time
 * step too small when several channels switch on the same edge.
-* The sequencer's outputs leave 2 us after each clock edge, which is the
-* largest analog step. d_cosim then never has to cut back a step that it has
+* The sequencer's outputs leave 2 us after each clock edge, which is more
+* than the largest analog step. d_cosim then never has to cut back a step that it has
 * already run Icarus through, which Icarus can't undo.
 .model gf_clock128    d_osc cntl_array=[-1 1] freq_array=[128k 128k]
 .model gf_to_logic    adc_bridge in_low=0.5 in_high=0.7

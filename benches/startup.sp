@@ -71,7 +71,7 @@ Xcell   ea_p ea_n es_p es_n 0 gf_cell rseg=21300 rin=21300 dc_es_p=0.2
 
 .control
 save vref xdut.xbias.fb xdut.outp xdut.outn
-tran 0.5u 2.21m 0 0.5u uic
+tran 0.5u 2.21m 0 0.25u uic
 let ramp_end = 11u
 print ramp_end
 let vamp = v(xdut.outp) - v(xdut.outn)

@@ -81,7 +81,7 @@ circuits. They are recorded because each one shaped the benches.
    * - "time reversal in Icarus Shim VPI" at the first phase edges.
      - d_cosim cut back an analog step after it had run Icarus through it.
      - The sequencer's outputs leave 2 us after each clock edge, which is
-       not less than the largest analog step.
+       more than the largest analog step.
    * - A second d_cosim instance got no ports, and a run after ``reset``
        got no phases.
      - Icarus runs once in an ngspice process and can't be restarted.
@@ -105,7 +105,8 @@ circuits. They are recorded because each one shaped the benches.
        of the amplifier (see section 1), bridge edges of 1 ns, and Gear
        integration.
      - NMOS reset switches, bridge edges of 100 ns into 2 kohm, trapezoidal
-       integration and a 0.5 us largest step. The 100 ns edges are slower
+       integration, 200 pF of chip decoupling on the bench vdd and a 0.25 us
+       largest step. With 0.5 us the ff_hot channel still failed. The 100 ns edges are slower
        than the 1 ns of the bench plan. They still sit far inside the 7.8 us
        tick, and the make-before-break overlap of exc is set by its own
        shifters.

@@ -104,7 +104,9 @@ that covers it. No limit was eased for any of them.
        pseudo-resistors would remove it, over seconds to minutes.
      - serious
      - A reset switch across each Cf is closed while the channel idles, so
-       Cs charges to the electrode DC before the first period.
+       Cs charges to the electrode DC before the first period. The switches
+       are NMOS in the substrate, so no junction on the summing node can
+       forward-bias at full output swing.
      - startup_amplifier (startup, uncharged Cs, 200 mV sense-pair DC)
    * - S3
      - A model built only from current, gain, offset and the low-pass time
