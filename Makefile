@@ -43,9 +43,8 @@ sim: build
 	$(call need,NGSPICE,ngspice)
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) chan --corner tt
 
-# One excitation period at 21.3 kohm from the last channel run, periods
-# counted from 209.03125 us
-CHAN_RUN := $(BUILD)/signoff/gleanfront.sim.chan/spec/chan/tt
+# One excitation period at 21.3 kohm, the third, from the last channel run
+CHAN_RUN ?= $(BUILD)/signoff/gleanfront.sim.chan/spec/chan/tt
 
 plot:
 	$(call need,TCLSH,tclsh)
@@ -76,6 +75,7 @@ signoff: build
 
 edc-mismatch: build
 	$(call need,SIGNOFF,signoff)
+	mkdir -p doc/runs
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) edc --corner tt --samples 10 | tee doc/runs/edc_mismatch.txt
 
 clean:

@@ -18,8 +18,10 @@ XM4    out    sense   vdd    vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.6p  ad=0
 XM5    out_b  out     vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ minimum, restores edge
 XM6    out_b  out     vdd    vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=1.2p  ad=1.2p  ps=5.2u  pd=5.2u  $ balanced with XM5
 
-* wire load
+* wire loads
 Cw_sense    sense    vss 20f
+Cw_out      out      vss 20f
+Cw_out_b    out_b    vss 20f
 .ends exc_shifter
 
 * ------------------------------------------------------------------------------
