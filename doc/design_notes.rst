@@ -98,8 +98,9 @@ circuits. They are recorded because each one shaped the benches.
        of 0.5 us ngspice could not follow it. Which sample failed changed
        with the step history.
      - Each supply ramp is cut into 100 segments, which holds the step
-       below 0.1 us while the bias starts. The sense node of each exc level
-       shifter also got its 20 fF wire load.
+       below 0.1 us while the bias starts. The sense node and both outputs
+       of each exc level shifter got their 20 fF wire loads, without which
+       some mismatch samples stopped at a phase edge.
    * - "Timestep too small" at phase edges after 0.2 ms to 3 ms.
      - Several causes together: the forward-biased reset-switch junctions
        of the amplifier (see section 1), bridge edges of 1 ns, and Gear
