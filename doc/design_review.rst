@@ -95,9 +95,10 @@ that covers it. No limit was eased for any of them.
        sense pads and the pads of the outer pair are charged through the cell
        at every edge, which can take the net DC past 10 nA.
      - serious
-     - netdc runs the whole channel, amplifier included, and the budget
-       counts every capacitance on the solution.
-     - net_dc_current
+     - netdc runs the whole channel, amplifier included. It measures
+       8.4 nA to 12.0 nA, so the case holds. The other terms of the budget
+       are not reduced yet.
+     - net_dc_current, listed as unmet
    * - S2
      - 200 mV of sense-pair DC at power-up, before Cs has charged, offsets
        each amplifier output by 0.8 V, which clips at 3.0 V. Only the

@@ -28,7 +28,30 @@ of them come from the schematic (transistor netlists with junction areas and
 estimated wire loads), none from an extracted layout or from a model. A row
 marked pending is unmet or not measured and stands in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Figure (bench) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| full_scale | chan.fs_v | 1.726 V | | | 1.53 V to 1.87 V, tt |
+| transimpedance | chan.tz_norm | 1.013 | 1.124 | 0.918 | 0.85 to 1.15 |
+| linearity | chan.lin_pct | 0.0008 % FS | 0.0012 % FS | 0.0012 % FS | at most 0.1 % FS |
+| supply_current | chan.idd_ua | 92.7 uA | | | at most 120 uA, tt |
+| exc_source_node | chan.src_max_v | 1.18 V | 1.25 V | 1.11 V | at most 2 V |
+| electrode_dc | edc.shift_pct | 0.0017 % FS | 0.0015 % FS | 0.0015 % FS | at most 0.05 % FS |
+| net_dc_current (pending) | netdc.idc_na | 9.2 to 11.2 nA | 8.4 to 10.1 nA | 9.8 to 12.0 nA | at most 10 nA, 10 samples |
+| offset | offset.vos_mv | -0.78 mV to 1.01 mV, 3 sigma | | | within 1.2 mV, 30 samples |
+| noise | noise.vn_nv | 20.8 nV/rtHz | 18.9 nV/rtHz | 23.9 nV/rtHz | at most 25 nV/rtHz |
+| amplifier_phase_margin | stab.amp_pm_deg | 87.5 deg | 87.4 deg | 87.7 deg | at least 45 deg |
+| cmfb_phase_margin | stab.cmfb_pm_deg | 76.8 deg | 77.3 deg | 76.4 deg | at least 45 deg |
+| bias_phase_margin | stab.vtoi_pm_deg | 75.5 deg | 76.7 deg | 74.2 deg | at least 45 deg |
+| buffer_phase_margin | stab.buf_pm_deg | 64.4 deg | 66.4 deg | 60.6 deg | at least 45 deg |
+| startup | startup.settle_us | 0 us | 0 us | 0 us | at most 200 us |
+| startup_amplifier | startup.amp_dc_mv | 0.30 mV | 0.38 mV | 0.03 mV | at most 100 mV |
+
+The net DC current of one tt sample was not measured, because ngspice stopped
+with "timestep too small" at 217 us. The bias settles within 2 % of its target
+before the supply ramp ends, so its start-up figure reads 0 us. The stretch
+rows are missed (noise 23.9 nV/rtHz against 15, net DC current against 2 nA).
+The model, the sequencer bench and the flow are not built, so their rows are
+not measured.
 
 The noise figure is a `.noise` estimate of the amplifier in its tracking
 phase, loaded by the demodulator and buffer, because ngspice has no periodic
@@ -77,7 +100,12 @@ demodulator controls never move on a clock edge that moves the bridge.
 
 ## 4. Run times
 
-RUN_TIMES
+One channel transient of 4.2 ms (reset until 200 us, then four periods)
+took 91 s on one core in the offset bench of the last CI run, more than the
+60 s of the plan. The chan bench, with three channels in one transient, took
+5.5 min at tt. The whole `.ci/run` took 39 min on 8 cores, of which the
+sign-off took 38 min. The edc bench, with ten channels in one transient, is
+the longest single run at 22 min.
 
 ## 5. Status
 
