@@ -114,8 +114,8 @@ XCF2   outp   inn    cap_cmim w=63.2u l=63.2u                                   
 * pseudo-resistors
 * Gate and well of each pair sit on its middle node, so one device of the pair
 * is always at Vgs = 0 and sets the resistance. With the reset open the DC
-* operating point often fails to converge through these 1e12 ohm paths. Solve
-* it with rst_amp high, or add .option rshunt=1e17 in the testbench.
+* operating point rarely converges through these 1e12 ohm paths, so channel
+* benches start from zero with the reset closed.
 XM1    midp1  midp1  outn   midp1 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ long, low leakage
 XM2    midp1  midp1  nodep  midp1 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1
 XM3    midp2  midp2  nodep  midp2 sg13_hv_pmos w=0.5u l=10u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ matches XM1

@@ -108,6 +108,7 @@ circuits. They are recorded because each one shaped the benches.
      - NMOS reset switches, bridge edges of 100 ns into 2 kohm, trapezoidal
        integration, 200 pF of chip decoupling on the bench vdd and a 0.25 us
        largest step. With 0.5 us the ff_hot channel still failed. The 100 ns edges are slower
-       than the 1 ns of the bench plan. They still sit far inside the 7.8 us
+       than the 1 ns edges of the bench cell in the architecture
+       (section 6). They still sit far inside the 7.8 us
        tick, and the make-before-break overlap of exc is set by its own
        shifters.
