@@ -6,7 +6,9 @@ gleanfront design notes
 ===================
 
 Each failure met while the blocks were designed is listed in the following
-table with its cause and the fix that was made.
+table with its cause and the fix that was made. Its figures come from block
+decks at tt on the schematic, which are not kept in the project, except where
+a bench is named. The bench figures come from the schematic as well.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +59,8 @@ table with its cause and the fix that was made.
    * - gf_seq
      - The channel stopped converging when demodulator and bridge controls
        moved on the same clock edge.
-     - Two regenerative circuits switched at once through shared supplies.
+     - Not isolated. Runs with the two sets of controls on separate edges
+       passed, and the later simulation fixes of section 2 apply as well.
      - blk rises one tick before each bridge edge (c = 63 and 127) and dem
        turns one tick after it (c = 2 and 66). Tracking is 58 ticks a half.
 
