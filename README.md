@@ -103,8 +103,8 @@ demodulator controls never move on a clock edge that moves the bridge.
 One channel transient of 4.2 ms (reset until 200 us, then four periods)
 took 91 s on one core in the offset bench of the last CI run, more than the
 60 s of the plan. The chan bench, with three channels in one transient, took
-5.5 min at tt. The whole `.ci/run` took 39 min on 8 cores, of which the
-sign-off took 38 min. The edc bench, with ten channels in one transient, is
+5.5 min at tt. The whole `.ci/run` took 37 min (2216 s) on 8 cores, of which the
+sign-off took 36 min. The edc bench, with ten channels in one transient, is
 the longest single run at 22 min.
 
 ## 5. Status
