@@ -56,7 +56,57 @@ proc bench_offset {folder} {
     print_figure vos_mv [expr {$output / $figures::gain * 1e3}]
 }
 
+# Operating point of each AC run, as printed by the stab bench before it. The
+# summing-node range is the amplifier input range of the architecture
+# (section 4). A small-signal figure from any other bias is not printed.
+set stab_runs                {op op2}
+set stab_summing_range       {1.4 1.95}
+set stab_output_cm_tolerance 0.05
+set stab_bias_target         1.2
+set stab_bias_tolerance      0.02
+set stab_follower_offset     0.01
+
+proc stab_window {name value low high} {
+    if {$value < $low || $value > $high} {
+        error [format "operating point %s = %.4g V is outside %.4g V to %.4g V" $name $value $low $high]
+    }
+}
+
+proc stab_operating_point {values run} {
+    global stab_summing_range stab_output_cm_tolerance stab_bias_target
+    global stab_bias_tolerance stab_follower_offset
+    lassign [figures::need $values ${run}_vdd ${run}_buf_in] vdd follower_in
+    lassign $stab_summing_range low high
+
+    foreach loop {amp cmfb} {
+        foreach side {sum_p sum_n} {
+            set name ${run}_${loop}_$side
+            stab_window $name [lindex [figures::need $values $name] 0] $low $high
+        }
+        lassign [figures::need $values ${run}_${loop}_out_p ${run}_${loop}_out_n] out_p out_n
+        stab_window "${run}_${loop} output common mode" [expr {($out_p + $out_n) / 2.0}] \
+            [expr {$vdd / 2.0 - $stab_output_cm_tolerance}] [expr {$vdd / 2.0 + $stab_output_cm_tolerance}]
+    }
+
+    foreach name [list ${run}_vtoi_fb ${run}_buf_fb] {
+        stab_window $name [lindex [figures::need $values $name] 0] \
+            [expr {$stab_bias_target - $stab_bias_tolerance}] [expr {$stab_bias_target + $stab_bias_tolerance}]
+    }
+
+    foreach name [list ${run}_buf_out_p ${run}_buf_out_n] {
+        stab_window $name [lindex [figures::need $values $name] 0] \
+            [expr {$follower_in - $stab_follower_offset}] [expr {$follower_in + $stab_follower_offset}]
+    }
+}
+
 proc bench_stab {folder} {
+    global stab_runs
+    set values [figures::read_measures [file join $folder run.log]]
+    foreach run $stab_runs {
+        stab_operating_point $values $run
+    }
+
+    set results {}
     foreach {figure loops} {amp_pm_deg amp cmfb_pm_deg cmfb vtoi_pm_deg vtoi buf_pm_deg {buf_p buf_n}} {
         set margins {}
         foreach loop $loops {
@@ -64,7 +114,10 @@ proc bench_stab {folder} {
                                               [file join $folder ${loop}_i.dat]] frequencies gains
             lappend margins [figures::phase_margin $frequencies $gains]
         }
-        print_figure $figure [tcl::mathfunc::min {*}$margins]
+        lappend results $figure [tcl::mathfunc::min {*}$margins]
+    }
+    foreach {figure margin} $results {
+        print_figure $figure $margin
     }
 }
 

@@ -98,10 +98,10 @@ proc two_pole_margin {gain} {
     return [expr {180.0 - (atan($low / 1e3) + atan($low / 1e6)) * 180.0 / $pi}]
 }
 
-proc write_probe_files {folder gain ratio} {
+proc write_probe_files {folder gain ratio {name loop}} {
     file mkdir $folder
-    set voltage [open [file join $folder loop_v.dat] w]
-    set current [open [file join $folder loop_i.dat] w]
+    set voltage [open [file join $folder ${name}_v.dat] w]
+    set current [open [file join $folder ${name}_i.dat] w]
     for {set point 0} {$point <= 280} {incr point} {
         set frequency [expr {10.0 ** (1.0 + $point / 40.0)}]
         set loop [figures::complex_div [list $gain 0.0] \
@@ -153,6 +153,49 @@ test loop-garbled {a short row in a probe file is an error} -body {
     close $channel
     figures::read_columns [file join $folder loop_v.dat] 6
 } -returnCodes error -match glob -result {*expected 6 columns*}
+
+# ------------------------------------------------------------------------------
+# Stability bench
+# ------------------------------------------------------------------------------
+# A run folder from a committed log and two-pole probe files of known gain.
+# With a load ratio of 0.1 the probe files written for 1.1 T0 give T0.
+proc stab_run {case gains} {
+    set folder [file join $::root build tests $case]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $case run.log] $folder
+    foreach {loop gain} $gains {
+        write_probe_files $folder [expr {$gain * 1.1}] 0.1 $loop
+    }
+    return $folder
+}
+
+set stab_gains {amp 100.0 cmfb 300.0 vtoi 1000.0 buf_p 3000.0 buf_n 200.0}
+
+test stab-known {each loop gives its own exact margin, the worse buffer counts} -body {
+    set figures [post stab [stab_run stab_known $stab_gains]]
+    list [near [dict get $figures amp_pm_deg]  [two_pole_margin 100.0]  0.2] \
+         [near [dict get $figures cmfb_pm_deg] [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures vtoi_pm_deg] [two_pole_margin 1000.0] 0.2] \
+         [near [dict get $figures buf_pm_deg]  [two_pole_margin 3000.0] 0.2]
+} -result {1 1 1 1}
+
+test stab-orders {the worse buffer counts in either order} -body {
+    set figures [post stab [stab_run stab_known {amp 100.0 cmfb 300.0 vtoi 1000.0 buf_p 200.0 buf_n 3000.0}]]
+    near [dict get $figures buf_pm_deg] [two_pole_margin 3000.0] 0.2
+} -result 1
+
+test stab-op-low {a summing node far below its range prints no margin} -body {
+    post stab [stab_run stab_op_low $stab_gains]
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_amp_sum_p = 0\.6231 V is outside}
+
+test stab-op-follower {a follower 30 mV above its input in the second run prints no margin} -body {
+    post stab [stab_run stab_op_follower $stab_gains]
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op2_buf_out_n = 1\.68 V is outside}
+
+test stab-op-missing {a voltage left out of the log prints no margin} -body {
+    post stab [stab_run stab_op_missing $stab_gains]
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_buf_out_n is missing}
 
 # ------------------------------------------------------------------------------
 # Start-up
