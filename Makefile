@@ -11,7 +11,7 @@ TCLSH    := $(shell command -v tclsh)
 NGSPICE  := $(shell command -v ngspice)
 SIGNOFF  := $(shell command -v signoff)
 
-.PHONY: all build sim plot test test-rtl test-scripts signoff edc-mismatch clean
+.PHONY: all build sim plot test test-rtl test-scripts signoff edc-mismatch crossings clean
 
 all: build
 
@@ -77,6 +77,19 @@ edc-mismatch: build
 	$(call need,SIGNOFF,signoff)
 	mkdir -p doc/runs
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) edc --corner tt --samples 10 | tee doc/runs/edc_mismatch.txt
+
+# Each block's shortest bench, chan and noise at the crossing corners. A
+# subset runs with, for example, CROSSING_CORNERS=ss_hot_high
+# CROSSING_BENCHES="stab noise".
+CROSSING_CORNERS ?=
+CROSSING_BENCHES ?=
+
+crossings: build
+	$(call need,SIGNOFF,signoff)
+	$(call need,TCLSH,tclsh)
+	$(TCLSH) sweeps/crossings.tcl \
+	    $(if $(CROSSING_CORNERS),-corners "$(CROSSING_CORNERS)") \
+	    $(if $(CROSSING_BENCHES),-benches "$(CROSSING_BENCHES)")
 
 clean:
 	rm -rf $(BUILD)

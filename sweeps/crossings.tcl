@@ -1,0 +1,195 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# crossings.tcl  channel benches at the crossing corners, one record
+# ==============================================================================
+# Usage: tclsh sweeps/crossings.tcl ?-corners LIST? ?-benches LIST? ?-record FILE?
+# Run from the project's root.
+
+set config    sweeps/crossings.toml
+set output    build/crossings
+set parallel  2
+set corners   {ss_hot_high ff_hot_low ss_cold_passives ff_hot_passives}
+set benches   {startup retloop stab offset noise chan}
+set record    doc/runs/crossings.txt
+
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+set command_line {tclsh sweeps/crossings.tcl}
+foreach argument $argv {
+    append command_line [expr {[regexp {\s} $argument] ? " \"$argument\"" : " $argument"}]
+}
+foreach {option value} $argv {
+    switch -- $option {
+        -corners { set corners $value }
+        -benches { set benches $value }
+        -record  { set record $value }
+        default {
+            puts stderr "usage: tclsh sweeps/crossings.tcl ?-corners LIST? ?-benches LIST? ?-record FILE?"
+            exit 2
+        }
+    }
+}
+if {[llength $argv] % 2 != 0 || [llength $corners] == 0 || [llength $benches] == 0} {
+    puts stderr "crossings.tcl: give a value to each option and at least one corner and bench"
+    exit 2
+}
+if {![file readable $config]} {
+    puts stderr "crossings.tcl: no configuration at $config; run from the project's root"
+    exit 2
+}
+
+# ------------------------------------------------------------------------------
+# Runs, two at a time
+# ------------------------------------------------------------------------------
+set queue {}
+foreach corner $corners {
+    foreach bench $benches {
+        lappend queue [list $corner $bench]
+    }
+}
+set running 0
+set results [dict create]
+
+proc start_next {} {
+    global queue running parallel config output
+    while {$running < $parallel && [llength $queue] > 0} {
+        set queue [lassign $queue job]
+        lassign $job corner bench
+        set folder [file join $output $corner $bench]
+        file delete -force $folder
+        set arguments [list signoff sim $config $bench --corner $corner --out $folder]
+        set pipe [open |[concat $arguments [list 2>@1]] r]
+        fconfigure $pipe -blocking 0 -buffering line
+        dict set ::results $job [dict create command [join $arguments] folder $folder \
+                                              text "" start [clock milliseconds]]
+        fileevent $pipe readable [list collect $pipe $job]
+        incr running
+        puts "started $corner $bench"
+    }
+}
+
+proc collect {pipe job} {
+    global running results
+    set chunk [read $pipe]
+    dict set results $job text "[dict get $results $job text]$chunk"
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    set seconds [expr {([clock milliseconds] - [dict get $results $job start]) / 1000.0}]
+    dict set results $job status $status
+    dict set results $job seconds $seconds
+    incr running -1
+    puts [format "finished %s %s, exit %d, %.0f s" {*}$job $status $seconds]
+    start_next
+    if {$running == 0} {
+        set ::finished 1
+    }
+}
+
+set started [clock seconds]
+start_next
+vwait finished
+
+# ------------------------------------------------------------------------------
+# Figures and failures of one run
+# ------------------------------------------------------------------------------
+# Every "name = number" line that the deck or its post script printed.
+proc printed_figures {folder} {
+    set lines {}
+    foreach log [lsort [concat [glob -nocomplain [file join $folder spec * * run.log]] \
+                               [glob -nocomplain [file join $folder spec * * post.log]]]] {
+        set channel [open $log r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+                lappend lines [format "%-22s %s" $name $value]
+            }
+        }
+        close $channel
+    }
+    return $lines
+}
+
+# A run fails when signoff exits non-zero, prints an error, or reports a row
+# as anything but met or measured.
+proc run_failures {result} {
+    set failures {}
+    if {[dict get $result status] != 0} {
+        lappend failures "signoff exited with [dict get $result status]"
+    }
+    foreach line [split [dict get $result text] \n] {
+        if {[regexp {^row \S+, (met|measured)\M} $line]} continue
+        if {[regexp {^row } $line] || [regexp -nocase {error|exited with|timed out} $line]} {
+            lappend failures [string trim $line]
+        }
+    }
+    if {[string trim [dict get $result text]] eq ""} {
+        lappend failures "signoff printed nothing"
+    }
+    return $failures
+}
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+set text {}
+lappend text "gleanfront crossing runs" ""
+lappend text "Command:  $command_line"
+lappend text "Started:  [clock format $started -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+lappend text "Took:     [expr {([clock seconds] - $started + 30) / 60}] min, $parallel runs at a time"
+lappend text "Config:   $config"
+lappend text "Corners:  $corners"
+lappend text "Benches:  $benches"
+lappend text "" "Corners as declared in $config:" ""
+set channel [open $config r]
+set inside 0
+foreach line [split [read $channel] \n] {
+    if {[string trim $line] eq {[[corner]]}} { set inside 1 }
+    if {$inside && [string trim $line] eq ""} { set inside 0; lappend text "" }
+    if {$inside} { lappend text "    $line" }
+}
+close $channel
+
+set failed {}
+foreach job [dict keys $results] {
+    set result [dict get $results $job]
+    set failures [run_failures $result]
+    set verdict [expr {[llength $failures] ? "FAILED" : "passed"}]
+    if {[llength $failures]} {
+        lappend failed [list $job $failures]
+    }
+    lappend text [format "%s %s %s: %s, %.0f s" [string repeat = 3] {*}$job $verdict [dict get $result seconds]]
+    lappend text "    [dict get $result command]"
+    foreach line [split [string trimright [dict get $result text]] \n] {
+        lappend text "    | $line"
+    }
+    foreach line [printed_figures [dict get $result folder]] {
+        lappend text "    $line"
+    }
+    lappend text ""
+}
+
+lappend text "Failures" ""
+if {[llength $failed] == 0} {
+    lappend text "    none"
+}
+foreach entry $failed {
+    lassign $entry job failures
+    foreach failure $failures {
+        lappend text "    [join $job { }]: $failure"
+    }
+}
+
+file mkdir [file dirname $record]
+set channel [open $record w]
+puts $channel [join $text \n]
+close $channel
+puts "record written to $record, [llength $failed] of [dict size $results] runs failed"
+exit [expr {[llength $failed] > 0}]
