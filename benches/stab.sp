@@ -93,7 +93,7 @@ Xota_v    vdd 0 vref fb_v gate_x_v nbias_v                           bias_ota
 Xcore_v   vdd 0 gate_y_v fb_v nbias_v ib_exc_v ib_amp_v ib_buf_v     bias_core
 Vinj_v    gate_y_v gate_x_v dc 0 ac {vac}
 Iinj_v    0 gate_x_v dc 0 ac {iac}
-XRexc_v   vdd ib_exc_v 0 rppd w=1u l=2000u b=0
+XRexc_v   vdd ib_exc_v 0 rppd w=1u l=2000u b=0                        $ about 520 kohm, 1.3 V at 2.5 uA
 Xamp_v    vdd 0 ib_amp_v rst_off sol sol outp_v outn_v               amp
 Xbuf_v    vdd 0 ib_buf_v mid mid out_p_v out_n_v                     buf
 Cadc_p_v  out_p_v 0 5p
@@ -110,8 +110,8 @@ Cadc_n_v  out_n_v 0 5p
 * same W/L that sits about 9 mV lower at tt.
 Xota_b    vdd 0 vref fb_b gate_b nbias_b                             bias_ota
 Xcore_b   vdd 0 gate_b fb_b nbias_b ib_exc_b ib_amp_b ib_buf_b       bias_core
-XRexc_b   vdd ib_exc_b 0 rppd w=1u l=2000u b=0
-XRamp_b   vdd ib_amp_b 0 rppd w=1u l=2000u b=0
+XRexc_b   vdd ib_exc_b 0 rppd w=1u l=2000u b=0                        $ plain load, keeps the sink saturated
+XRamp_b   vdd ib_amp_b 0 rppd w=1u l=2000u b=0                        $ plain load, keeps the sink saturated
 Xbuf_b    vdd 0 ib_buf_b mid mid out_p_bb out_n_bb                   buf
 Cadc_p_bb out_p_bb 0 5p
 Cadc_n_bb out_n_bb 0 5p

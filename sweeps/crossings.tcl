@@ -11,6 +11,7 @@ set parallel  2
 set corners   {ss_hot_high ff_hot_low ss_cold_passives ff_hot_passives}
 set benches   {startup retloop stab offset noise chan}
 set record    doc/runs/crossings.txt
+set limits    signoff/gleanfront.limits.toml
 
 # ------------------------------------------------------------------------------
 # Arguments
@@ -38,6 +39,21 @@ if {![file readable $config]} {
     puts stderr "crossings.tcl: no configuration at $config; run from the project's root"
     exit 2
 }
+
+# Stretch rows gate nothing, so a miss of one is listed apart.
+proc stretch_rows {path} {
+    set names {}
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name
+        if {[regexp {^\s*stretch\s*=\s*true} $line]} {
+            lappend names $name
+        }
+    }
+    close $channel
+    return $names
+}
+set stretch [stretch_rows $limits]
 
 # ------------------------------------------------------------------------------
 # Runs, two at a time
@@ -118,22 +134,26 @@ proc printed_figures {folder} {
 }
 
 # A run fails when signoff exits non-zero, prints an error, or reports a row
-# as anything but met or measured.
+# that is not stretch as anything but met or measured.
 proc run_failures {result} {
+    global stretch
     set failures {}
+    set misses {}
     if {[dict get $result status] != 0} {
         lappend failures "signoff exited with [dict get $result status]"
     }
     foreach line [split [dict get $result text] \n] {
-        if {[regexp {^row \S+, (met|measured)\M} $line]} continue
-        if {[regexp {^row } $line] || [regexp -nocase {error|exited with|timed out} $line]} {
+        if {[regexp {^row (\S+), (met|measured)\M} $line]} continue
+        if {[regexp {^row (\S+),} $line -> row] && $row in $stretch} {
+            lappend misses [string trim $line]
+        } elseif {[regexp {^row } $line] || [regexp -nocase {error|exited with|timed out} $line]} {
             lappend failures [string trim $line]
         }
     }
     if {[string trim [dict get $result text]] eq ""} {
         lappend failures "signoff printed nothing"
     }
-    return $failures
+    return [list $failures $misses]
 }
 
 # ------------------------------------------------------------------------------
@@ -158,12 +178,16 @@ foreach line [split [read $channel] \n] {
 close $channel
 
 set failed {}
+set stretch_misses {}
 foreach job [dict keys $results] {
     set result [dict get $results $job]
-    set failures [run_failures $result]
+    lassign [run_failures $result] failures misses
     set verdict [expr {[llength $failures] ? "FAILED" : "passed"}]
-    if {[llength $failures]} {
-        lappend failed [list $job $failures]
+    foreach failure $failures {
+        lappend failed "[join $job { }]: $failure"
+    }
+    foreach miss $misses {
+        lappend stretch_misses "[join $job { }]: $miss"
     }
     lappend text [format "%s %s %s: %s, %.0f s" [string repeat = 3] {*}$job $verdict [dict get $result seconds]]
     lappend text "    [dict get $result command]"
@@ -176,20 +200,20 @@ foreach job [dict keys $results] {
     lappend text ""
 }
 
-lappend text "Failures" ""
-if {[llength $failed] == 0} {
-    lappend text "    none"
-}
-foreach entry $failed {
-    lassign $entry job failures
-    foreach failure $failures {
-        lappend text "    [join $job { }]: $failure"
+foreach {title entries} [list Failures $failed "Stretch rows missed" $stretch_misses] {
+    lappend text $title ""
+    if {[llength $entries] == 0} {
+        lappend text "    none"
     }
+    foreach entry $entries {
+        lappend text "    $entry"
+    }
+    lappend text ""
 }
 
 file mkdir [file dirname $record]
 set channel [open $record w]
 puts $channel [join $text \n]
 close $channel
-puts "record written to $record, [llength $failed] of [dict size $results] runs failed"
+puts "record written to $record, [llength $failed] failures in [dict size $results] runs"
 exit [expr {[llength $failed] > 0}]
