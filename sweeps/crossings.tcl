@@ -5,6 +5,9 @@
 # Usage: tclsh sweeps/crossings.tcl ?-corners LIST? ?-benches LIST? ?-record FILE?
 # Run from the project's root.
 
+# The shortest bench of each block is startup for bias, retloop for exc,
+# noise for amp, offset for demod and stab for buf. chan and noise run at
+# every crossing as well.
 set config    sweeps/crossings.toml
 set output    build/crossings
 set parallel  2
