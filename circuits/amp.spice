@@ -1,6 +1,7 @@
 * ==============================================================================
 * amp.spice  capacitively coupled fully differential sense amplifier
 * ==============================================================================
+.include amp_core.spice
 
 * ------------------------------------------------------------------------------
 * Bias voltages
@@ -30,14 +31,12 @@ Cw_ib_amp ib_amp vss 50f
 .ends amp_bias
 
 * ------------------------------------------------------------------------------
-* Folded-cascode OTA
+* Folded-cascode OTA, without its input pair
 * ------------------------------------------------------------------------------
-.subckt amp_ota vdd vss inp inn outp outn cmfb vbp vbn vbpc vbnc
+.subckt amp_ota vdd vss tail foldn foldp outp outn cmfb vbp vbn vbpc vbnc
 
-* tail and input pair
+* tail
 XM1    tail   vbp    vdd    vdd  sg13_hv_pmos w=204.8u l=2u ng=8  as=46.6p ad=38.9p ps=260u pd=208u $ 32 uA, low Vsd for input range
-XM2    foldn  inp    tail   tail sg13_hv_pmos w=1600u l=2.5u ng=32 as=319p ad=304p  ps=1713u pd=1612u $ 4000 um2 for flicker, wide for gm
-XM3    foldp  inn    tail   tail sg13_hv_pmos w=1600u l=2.5u ng=32 as=319p ad=304p  ps=1713u pd=1612u $ matches XM2
 
 * folding sinks
 XM4    foldn  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ 18 uA, long for flicker
@@ -85,31 +84,9 @@ Cw_average average vss 20f
 .ends amp_cmfb
 
 * ------------------------------------------------------------------------------
-* Feedback network
+* Pseudo-resistors and reset
 * ------------------------------------------------------------------------------
-.subckt amp_feedback vdd vss rst_amp es_p es_n inp inn outp outn
-
-* input capacitors, 8 units each
-XCS1   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS2   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS3   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS4   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS5   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS6   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS7   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS8   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS9   es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS10  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS11  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS12  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS13  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS14  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS15  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS16  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-
-* feedback capacitors
-XCF1   outn   inp    cap_cmim w=63.2u l=63.2u                                                         $ one unit, gain of 8
-XCF2   outp   inn    cap_cmim w=63.2u l=63.2u                                                         $ one unit, gain of 8
+.subckt amp_feedback vdd vss rst_amp inp inn outp outn
 
 * pseudo-resistors
 * Gate and well of each pair sit on its middle node, so one device of the pair
@@ -141,7 +118,8 @@ Cw_inn  inn    vss 50f
 * ------------------------------------------------------------------------------
 .subckt amp vdd vss ib_amp rst_amp es_p es_n outp outn
 Xbias      vdd vss ib_amp vbn vbpc vbnc vcm                            amp_bias
-Xota       vdd vss inp inn outp outn cmfb ib_amp vbn vbpc vbnc         amp_ota
+Xota       vdd vss tail foldn foldp outp outn cmfb ib_amp vbn vbpc vbnc amp_ota
 Xcmfb      vdd vss outp outn vcm ib_amp cmfb                           amp_cmfb
-Xfeedback  vdd vss rst_amp es_p es_n inp inn outp outn                 amp_feedback
+Xcore      vss tail foldn foldp inp inn es_p es_n outp outn            amp_core
+Xfeedback  vdd vss rst_amp inp inn outp outn                           amp_feedback
 .ends amp
