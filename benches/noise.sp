@@ -17,7 +17,7 @@ Vref    vref_in 0     1.2
 Rref    vref_in vref  10k
 Vdem    dem    0      {vddd}
 Vblk    blk    0      0
-Vrst    rst_amp 0     0
+Vrst    rst_amp 0     {vdd}
 Cadc_p  out_p  0      5p
 Cadc_n  out_n  0      5p
 
@@ -25,8 +25,10 @@ Cadc_n  out_n  0      5p
 * Noiseless sense pair
 * ------------------------------------------------------------------------------
 * The cell's own thermal noise is excluded, so every cell element is noiseless.
+* The solution sits at vsol, where the return amplifier of exc holds it.
+Vsol    vsol   0      1.0
 Vin     sol_p  sol_n  dc 0 ac 1
-Rsol    sol_n  0      417      noisy=0
+Rsol    sol_n  vsol   417      noisy=0
 Cdl_p   es_p   sol_p  20n
 Rct_p   es_p   sol_p  5Meg     noisy=0
 Cdl_n   es_n   sol_n  20n
@@ -45,14 +47,37 @@ Xexc    ib_exc ib_exc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2
 Cw_outp outp   0      30f
 Cw_outn outn   0      30f
 
+.nodeset v(xamp.inp)={vdd/2} v(xamp.inn)={vdd/2}
+.nodeset v(xamp.xfeedback.midp1)={vdd/2} v(xamp.xfeedback.nodep)={vdd/2} v(xamp.xfeedback.midp2)={vdd/2}
+.nodeset v(xamp.xfeedback.midn1)={vdd/2} v(xamp.xfeedback.noden)={vdd/2} v(xamp.xfeedback.midn2)={vdd/2}
+
 .control
-* KLU breaks .noise, and the operating point is found by transient as in
-* the channel benches.
+* KLU breaks .noise.
 option sparse
+
+* Operating point with the reset closed
+* The pseudo-resistors give the summing nodes and the nodes inside each stack
+* almost no DC path, so they are set near vdd/2 and the first operating point
+* is taken with the reset closed, which ties each summing node to its output.
 optran 1 1 1 100n 300u 0
+op
+let sum_closed_v = v(xamp.inp)
+print sum_closed_v
+
+* Noise at 1 kHz with the reset open
+alter vrst dc=0
 noise v(outp,outn) vin dec 10 1k 1k
-setplot noise1
-let vn_nv = inoise_spectrum * 1e9
-print vn_nv
+let vn_raw_nv = inoise_spectrum * 1e9
+print vn_raw_nv
+
+* Operating point of the noise run
+* Newton starts again from the state that the noise analysis left, so the
+* voltages below are the ones its small-signal figures were taken at.
+op
+let vdd_v    = v(vdd)
+let sum_p_v  = v(xamp.inp)
+let sum_n_v  = v(xamp.inn)
+let out_cm_v = (v(outp) + v(outn)) / 2
+print vdd_v sum_p_v sum_n_v out_cm_v
 .endc
 .end

@@ -8,6 +8,9 @@ namespace eval figures {
     variable mid_ohm        5000.0
     variable gain           8.0
     variable excitation_a   10e-6
+    variable sum_low_v      1.4
+    variable sum_high_v     1.95
+    variable out_cm_tol_v   0.1
 }
 
 # ------------------------------------------------------------------------------
@@ -242,4 +245,23 @@ proc figures::settle_time {times values targets tolerance start} {
         return [expr {$end - $start}]
     }
     return [expr {$last - $start}]
+}
+
+# ------------------------------------------------------------------------------
+# Amplifier operating point
+# ------------------------------------------------------------------------------
+# A small-signal figure is only taken where the summing nodes lie in the input
+# range and the output common mode sits near vdd/2.
+proc figures::check_amp_bias {vdd sum_p sum_n out_cm} {
+    variable sum_low_v
+    variable sum_high_v
+    variable out_cm_tol_v
+    foreach {name value} [list inp $sum_p inn $sum_n] {
+        if {$value < $sum_low_v || $value > $sum_high_v} {
+            error [format "summing node %s at %.4f V, outside %.2f V to %.2f V" $name $value $sum_low_v $sum_high_v]
+        }
+    }
+    if {abs($out_cm - $vdd / 2.0) > $out_cm_tol_v} {
+        error [format "output common mode at %.4f V, more than %.2f V from %.4f V" $out_cm $out_cm_tol_v [expr {$vdd / 2.0}]]
+    }
 }

@@ -68,6 +68,13 @@ proc bench_stab {folder} {
     }
 }
 
+proc bench_noise {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    lassign [figures::need $values vdd_v sum_p_v sum_n_v out_cm_v vn_raw_nv] vdd sum_p sum_n out_cm noise
+    figures::check_amp_bias $vdd $sum_p $sum_n $out_cm
+    print_figure vn_nv $noise
+}
+
 proc bench_startup {folder} {
     set values [figures::read_measures [file join $folder run.log]]
     lassign [figures::need $values ramp_end amp_dc] ramp_end amp_dc
