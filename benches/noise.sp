@@ -17,7 +17,16 @@ Vref    vref_in 0     1.2
 Rref    vref_in vref  10k
 Vdem    dem    0      {vddd}
 Vblk    blk    0      0
-Vrst    rst_amp 0     {vdd}
+
+* Reset released after power-up
+* The transient operating point holds every source at its starting value, so
+* the reset is released by this RC instead. Its gate follows vdd up, which
+* ties each summing node to its output until the outputs have settled (the
+* switch opens after about 80 us), and has fallen to a few mV by the end of
+* the 2 ms run. At 1 kHz the gate is grounded as before.
+Vrst    rst_off 0     0
+Rrst    rst_off rst_amp 1Meg
+Crst    vdd    rst_amp 300p
 Cadc_p  out_p  0      5p
 Cadc_n  out_n  0      5p
 
@@ -47,37 +56,28 @@ Xexc    ib_exc ib_exc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2
 Cw_outp outp   0      30f
 Cw_outn outn   0      30f
 
-.nodeset v(xamp.inp)={vdd/2} v(xamp.inn)={vdd/2}
-.nodeset v(xamp.xfeedback.midp1)={vdd/2} v(xamp.xfeedback.nodep)={vdd/2} v(xamp.xfeedback.midp2)={vdd/2}
-.nodeset v(xamp.xfeedback.midn1)={vdd/2} v(xamp.xfeedback.noden)={vdd/2} v(xamp.xfeedback.midn2)={vdd/2}
-
 .control
 * KLU breaks .noise.
 option sparse
 
-* Operating point with the reset closed
-* The pseudo-resistors give the summing nodes and the nodes inside each stack
-* almost no DC path, so they are set near vdd/2 and the first operating point
-* is taken with the reset closed, which ties each summing node to its output.
-optran 1 1 1 100n 300u 0
-op
-let sum_closed_v = v(xamp.inp)
-print sum_closed_v
-
-* Noise at 1 kHz with the reset open
-alter vrst dc=0
+* Noise at 1 kHz
+* The pseudo-resistors carry femtoamperes, far below the current tolerance,
+* so Newton accepts the summing nodes wherever the transient operating point
+* leaves them. That point is therefore a power-up with the reset closed.
+optran 1 1 1 100n 2m 0
 noise v(outp,outn) vin dec 10 1k 1k
 let vn_raw_nv = inoise_spectrum * 1e9
 print vn_raw_nv
 
 * Operating point of the noise run
-* Newton starts again from the state that the noise analysis left, so the
-* voltages below are the ones its small-signal figures were taken at.
+* Newton starts from the state that the noise analysis left, so these are
+* the voltages that its small-signal figures were taken at.
 op
 let vdd_v    = v(vdd)
+let rst_v    = v(rst_amp)
 let sum_p_v  = v(xamp.inp)
 let sum_n_v  = v(xamp.inn)
 let out_cm_v = (v(outp) + v(outn)) / 2
-print vdd_v sum_p_v sum_n_v out_cm_v
+print vdd_v rst_v sum_p_v sum_n_v out_cm_v
 .endc
 .end
