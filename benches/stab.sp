@@ -25,22 +25,24 @@ Vblk    blk     0       0
 * ------------------------------------------------------------------------------
 * Amplifier, differential loop
 * ------------------------------------------------------------------------------
-* Broken at the OTA inputs, driven in antiphase. The demodulator tracks
-* straight, so the buffer's filter loads the outputs.
+* Broken at the OTA outputs, driven in antiphase, because the input pair and
+* the capacitor array share the summing nodes inside amp_core. The demodulator
+* tracks straight, so the buffer's filter loads the outputs.
 Xbias_d   vdd 0 vref ib_exc_d ib_amp_d ib_buf_d                      bias
 Xab_d     vdd 0 ib_amp_d vbn_d vbpc_d vbnc_d vcm_d                   amp_bias
-Xota_d    vdd 0 ota_p_d ota_n_d outp_d outn_d cmfb_d ib_amp_d vbn_d vbpc_d vbnc_d amp_ota
+Xota_d    vdd 0 tail_d foldn_d foldp_d ota_p_d ota_n_d cmfb_d ib_amp_d vbn_d vbpc_d vbnc_d amp_ota
 Xcmfb_d   vdd 0 outp_d outn_d vcm_d ib_amp_d cmfb_d                  amp_cmfb
-Xfb_d     vdd 0 rst_off es_p_d es_n_d sum_p_d sum_n_d outp_d outn_d  amp_feedback
+Xcore_d   0 tail_d foldn_d foldp_d sum_p_d sum_n_d es_p_d es_n_d outp_d outn_d amp_core
+Xfb_d     vdd 0 rst_off sum_p_d sum_n_d outp_d outn_d                amp_feedback
 Xdemod_d  vdd 0 vddd outp_d outn_d dem blk dmp_d dmn_d              demod
 Xbuf_d    vdd 0 ib_buf_d dmp_d dmn_d out_p_d out_n_d                buf
 Xexc_d    ib_exc_d ib_exc_d vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-Vinj_p_d  ota_p_d sum_p_d dc 0 ac {vac}
-Vinj_n_d  ota_n_d sum_n_d dc 0 ac {-vac}
-Iinj_p_d  0 sum_p_d dc 0 ac {iac}
-Iinj_n_d  0 sum_n_d dc 0 ac {-iac}
-Vsol_p_d  sol_p_d 0 0.4
-Vsol_n_d  sol_n_d 0 0.4
+Vinj_p_d  outp_d ota_p_d dc 0 ac {vac}
+Vinj_n_d  outn_d ota_n_d dc 0 ac {-vac}
+Iinj_p_d  0 ota_p_d dc 0 ac {iac}
+Iinj_n_d  0 ota_n_d dc 0 ac {-iac}
+Vsol_p_d  sol_p_d 0 1.0
+Vsol_n_d  sol_n_d 0 1.0
 Cdl_p_d   es_p_d sol_p_d 20n
 Rct_p_d   es_p_d sol_p_d 5Meg
 Cdl_n_d   es_n_d sol_n_d 20n
@@ -56,16 +58,17 @@ Cadc_n_d  out_n_d 0 5p
 * Broken where the CMFB diode drives the gates of the folding sinks.
 Xbias_c   vdd 0 vref ib_exc_c ib_amp_c ib_buf_c                      bias
 Xab_c     vdd 0 ib_amp_c vbn_c vbpc_c vbnc_c vcm_c                   amp_bias
-Xota_c    vdd 0 sum_p_c sum_n_c outp_c outn_c ota_cm_c ib_amp_c vbn_c vbpc_c vbnc_c amp_ota
+Xota_c    vdd 0 tail_c foldn_c foldp_c outp_c outn_c ota_cm_c ib_amp_c vbn_c vbpc_c vbnc_c amp_ota
 Xcmfb_c   vdd 0 outp_c outn_c vcm_c ib_amp_c cmfb_c                  amp_cmfb
-Xfb_c     vdd 0 rst_off es_p_c es_n_c sum_p_c sum_n_c outp_c outn_c  amp_feedback
+Xcore_c   0 tail_c foldn_c foldp_c sum_p_c sum_n_c es_p_c es_n_c outp_c outn_c amp_core
+Xfb_c     vdd 0 rst_off sum_p_c sum_n_c outp_c outn_c                amp_feedback
 Xdemod_c  vdd 0 vddd outp_c outn_c dem blk dmp_c dmn_c              demod
 Xbuf_c    vdd 0 ib_buf_c dmp_c dmn_c out_p_c out_n_c                buf
 Xexc_c    ib_exc_c ib_exc_c vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 Vinj_c    ota_cm_c cmfb_c dc 0 ac {vac}
 Iinj_c    0 cmfb_c dc 0 ac {iac}
-Vsol_p_c  sol_p_c 0 0.4
-Vsol_n_c  sol_n_c 0 0.4
+Vsol_p_c  sol_p_c 0 1.0
+Vsol_n_c  sol_n_c 0 1.0
 Cdl_p_c   es_p_c sol_p_c 20n
 Rct_p_c   es_p_c sol_p_c 5Meg
 Cdl_n_c   es_n_c sol_n_c 20n
