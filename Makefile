@@ -10,8 +10,13 @@ VVP      := $(shell command -v vvp)
 TCLSH    := $(shell command -v tclsh)
 NGSPICE  := $(shell command -v ngspice)
 SIGNOFF  := $(shell command -v signoff)
+MAGIC    := $(shell command -v magic)
+KLAYOUT  := $(shell command -v klayout)
 
-.PHONY: all build sim plot test test-rtl test-scripts signoff edc-mismatch clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := $(BUILD)/layout/amp_core.gds
+
+.PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch clean
 
 all: build
 
@@ -34,6 +39,24 @@ $(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Drawn amplifier core
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/amp_core.tcl
+	$(call need,MAGIC,magic)
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp_core.tcl > magic.log 2>&1
+	test -s $@ || { cat $(dir $@)magic.log >&2; exit 1; }
+
+picture: doc/layout.png
+
+doc/layout.png: $(LAYOUT) layout/picture.py
+	$(call need,KLAYOUT,klayout)
+	$(KLAYOUT) -b -r layout/picture.py -rd gds=$(LAYOUT) -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -69,9 +92,10 @@ test-scripts:
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps
 # ------------------------------------------------------------------------------
-signoff: build
+signoff: build layout
 	$(call need,SIGNOFF,signoff)
 	$(SIGNOFF) run $(SIGNOFF_CONFIG)
+	$(SIGNOFF) run signoff/amp_core.toml
 
 edc-mismatch: build
 	$(call need,SIGNOFF,signoff)

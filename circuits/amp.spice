@@ -13,7 +13,7 @@ XM0    ib_amp ib_amp vdd    vdd  sg13_hv_pmos w=16u   l=2u  ng=1 as=9.6p  ad=9.6
 
 * NMOS sink bias
 XM1    vbn    ib_amp vdd    vdd  sg13_hv_pmos w=6.4u  l=2u  ng=1 as=3.84p ad=3.84p ps=14u   pd=14u   $ 1 uA
-XM2    vbn    vbn    vss    vss  sg13_hv_nmos w=12u   l=30u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ density of the fixed sinks
+XM2    vbn    vbn    vss    vss  sg13_hv_nmos w=24u   l=60u ng=1 as=14.4p ad=14.4p ps=49.2u pd=49.2u $ density and length of the fixed sinks
 
 * NMOS cascode bias
 XM3    vbnc   ib_amp vdd    vdd  sg13_hv_pmos w=3.2u  l=2u  ng=1 as=1.92p ad=1.92p ps=7.6u  pd=7.6u  $ 0.5 uA
@@ -21,7 +21,7 @@ XM4    vbnc   vbnc   vss    vss  sg13_hv_nmos w=1u    l=20u ng=1 as=0.6p  ad=0.6
 
 * PMOS cascode bias
 XM5    vbpc   vbpc   vdd    vdd  sg13_hv_pmos w=1u    l=10u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ weak diode, high Vsg
-XM6    vbpc   vbn    vss    vss  sg13_hv_nmos w=6u    l=30u ng=1 as=3.6p  ad=3.6p  ps=13.2u pd=13.2u $ 0.5 uA, half of XM2
+XM6    vbpc   vbn    vss    vss  sg13_hv_nmos w=12u   l=60u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 0.5 uA, half of XM2
 
 * mid-supply reference
 XR0    vdd    vcm    vss    rppd w=0.5u l=3940u b=0                                                  $ 2 Mohm, matches XR1
@@ -39,10 +39,10 @@ Cw_ib_amp ib_amp vss 50f
 XM1    tail   vbp    vdd    vdd  sg13_hv_pmos w=204.8u l=2u ng=8  as=46.6p ad=38.9p ps=260u pd=208u $ 32 uA, low Vsd for input range
 
 * folding sinks
-XM4    foldn  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ 18 uA, long for flicker
-XM5    foldp  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ matches XM4
-XM6    foldn  cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1  as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 2 uA, small CMFB share for low noise
-XM7    foldp  cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1  as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ matches XM6
+XM4    foldn  vbn    vss    vss  sg13_hv_nmos w=420u  l=60u ng=8  as=95.6p ad=79.8p ps=532u  pd=426u  $ 18 uA, 60 um for flicker at ff_hot
+XM5    foldp  vbn    vss    vss  sg13_hv_nmos w=420u  l=60u ng=8  as=95.6p ad=79.8p ps=532u  pd=426u  $ matches XM4
+XM6    foldn  cmfb   vss    vss  sg13_hv_nmos w=4u    l=32u ng=1  as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ 2 uA, small and long CMFB share for low noise
+XM7    foldp  cmfb   vss    vss  sg13_hv_nmos w=4u    l=32u ng=1  as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ matches XM6
 
 * cascodes
 XM8    outn   vbnc   foldn  vss  sg13_hv_nmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ 4 uA, low Vdsat
@@ -51,8 +51,8 @@ XM10   outn   vbpc   topn   vdd  sg13_hv_pmos w=16u   l=2u  ng=1  as=9.6p  ad=9.
 XM11   outp   vbpc   topp   vdd  sg13_hv_pmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ matches XM10
 
 * load sources
-XM12   topn   vbp    vdd    vdd  sg13_hv_pmos w=116u  l=8u  ng=4  as=30.7p ad=22p   ps=176u  pd=118u  $ 4 uA, long for flicker
-XM13   topp   vbp    vdd    vdd  sg13_hv_pmos w=116u  l=8u  ng=4  as=30.7p ad=22p   ps=176u  pd=118u  $ matches XM12
+XM12   topn   vbp    vdd    vdd  sg13_hv_pmos w=232u  l=16u ng=4  as=61.4p ad=44p   ps=352u  pd=236u  $ 4 uA, long for flicker
+XM13   topp   vbp    vdd    vdd  sg13_hv_pmos w=232u  l=16u ng=4  as=61.4p ad=44p   ps=352u  pd=236u  $ matches XM12
 
 Cw_tail tail   vss 20f
 .ends amp_ota
@@ -77,8 +77,8 @@ XM2    sense  average tail  tail sg13_hv_pmos w=32u   l=2u  ng=1 as=19.2p ad=19.
 XM3    cmfb   vcm    tail   tail sg13_hv_pmos w=32u   l=2u  ng=1 as=19.2p ad=19.2p ps=65.2u pd=65.2u $ matches XM2
 
 * loads
-XM4    cmfb   cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 2 uA, copied 1:1 to the CMFB sinks
-XM5    sense  sense  vss    vss  sg13_hv_nmos w=12u   l=12u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ matches XM4
+XM4    cmfb   cmfb   vss    vss  sg13_hv_nmos w=4u    l=32u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ 2 uA, copied 1:1 to the CMFB sinks
+XM5    sense  sense  vss    vss  sg13_hv_nmos w=4u    l=32u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ matches XM4
 
 Cw_average average vss 20f
 .ends amp_cmfb

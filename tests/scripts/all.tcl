@@ -170,6 +170,36 @@ test startup-missing {a missing waveform stops the script} -body {
     post startup [file join $cases chan_known]
 } -returnCodes error -match glob -result {*missing*}
 
+# ------------------------------------------------------------------------------
+# Amplifier noise and its operating point
+# ------------------------------------------------------------------------------
+test noise-known {the noise figure passes through at its bias} -body {
+    set figures [post noise [file join $cases noise_known]]
+    near [dict get $figures vn_nv] 20.74 1e-6
+} -result 1
+
+test noise-low-sum {a summing node below 1.4 V stops the script} -body {
+    post noise [file join $cases noise_low_sum]
+} -returnCodes error -match glob -result {*summing node inn at 1.1522 V*}
+
+test noise-high-sum {a summing node above 1.95 V stops the script} -body {
+    post noise [file join $cases noise_high_sum]
+} -returnCodes error -match glob -result {*summing node inp at 1.9800 V*}
+
+test noise-cm-off {an output common mode 0.13 V off vdd/2 stops the script} -body {
+    post noise [file join $cases noise_cm_off]
+} -returnCodes error -match glob -result {*output common mode at 1.5200 V*}
+
+test noise-missing {a run without its noise figure stops the script} -body {
+    post noise [file join $cases noise_missing]
+} -returnCodes error -match glob -result {*vn_raw_nv is missing*}
+
+test noise-bias-edges {both ends of the input range are inside it} -body {
+    list [catch {figures::check_amp_bias 3.0 1.4 1.95 1.5}] \
+         [catch {figures::check_amp_bias 3.0 1.95 1.4 1.59}] \
+         [catch {figures::check_amp_bias 3.0 1.95 1.4 1.61}]
+} -result {0 0 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed > 0} {
