@@ -60,18 +60,11 @@ Cw_outn outn   0      30f
 * KLU breaks .noise.
 option sparse
 
-* Noise at 1 kHz
+* Operating point
 * The pseudo-resistors carry femtoamperes, far below the current tolerance,
 * so Newton accepts the summing nodes wherever the transient operating point
 * leaves them. That point is therefore a power-up with the reset closed.
 optran 1 1 1 100n 2m 0
-noise v(outp,outn) vin dec 10 1k 1k
-let vn_raw_nv = inoise_spectrum * 1e9
-print vn_raw_nv
-
-* Operating point of the noise run
-* Newton starts from the state that the noise analysis left, so these are
-* the voltages that its small-signal figures were taken at.
 op
 let vdd_v    = v(vdd)
 let rst_v    = v(rst_amp)
@@ -79,5 +72,13 @@ let sum_p_v  = v(xamp.inp)
 let sum_n_v  = v(xamp.inn)
 let out_cm_v = (v(outp) + v(outn)) / 2
 print vdd_v rst_v sum_p_v sum_n_v out_cm_v
+
+* Noise at 1 kHz
+* reset clears the state of the first run, so the noise analysis finds its
+* operating point along exactly the same path.
+reset
+noise v(outp,outn) vin dec 10 1k 1k
+let vn_raw_nv = inoise_spectrum * 1e9
+print vn_raw_nv
 .endc
 .end
