@@ -22,11 +22,11 @@ Vblk    blk    0      0
 * The transient operating point holds every source at its starting value, so
 * the reset is released by this RC instead. Its gate follows vdd up, which
 * ties each summing node to its output until the outputs have settled (the
-* switch opens after about 80 us), and has fallen to a few mV by the end of
-* the 2 ms run. At 1 kHz the gate is grounded as before.
+* switch opens after about 250 us), and has fallen to a few mV by the end of
+* the 6 ms run. At 1 kHz the gate is grounded as before.
 Vrst    rst_off 0     0
 Rrst    rst_off rst_amp 1Meg
-Crst    vdd    rst_amp 300p
+Crst    vdd    rst_amp 1n
 Cadc_p  out_p  0      5p
 Cadc_n  out_n  0      5p
 
@@ -64,7 +64,7 @@ option sparse
 * The pseudo-resistors carry femtoamperes, far below the current tolerance,
 * so Newton accepts the summing nodes wherever the transient operating point
 * leaves them. That point is therefore a power-up with the reset closed.
-optran 1 1 1 100n 2m 0
+optran 1 1 1 100n 6m 0
 op
 let vdd_v    = v(vdd)
 let rst_v    = v(rst_amp)
