@@ -6,8 +6,8 @@
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Each device is two halves on the diagonals of a common-centroid quad, 25 um
-* fingers so that every part of the pair lies within 10 um of a well tie.
+* Each device is two halves on the diagonals of a common-centroid quad. The
+* 25 um fingers keep every part of the pair within 13 um of its well ring.
 XM1    foldn  inp    tail   tail sg13_hv_pmos w=800u  l=2.5u ng=32 as=160p  ad=152p  ps=863u  pd=812u $ half of 1600 um, 4000 um2 for flicker
 XM2    foldp  inn    tail   tail sg13_hv_pmos w=800u  l=2.5u ng=32 as=160p  ad=152p  ps=863u  pd=812u $ matches XM1
 XM3    foldp  inn    tail   tail sg13_hv_pmos w=800u  l=2.5u ng=32 as=160p  ad=152p  ps=863u  pd=812u $ matches XM1
@@ -45,7 +45,7 @@ XC17   inp    outn   cap_cmim w=63.2u l=63.2u          $ one unit, Cf = 6 pF, ga
 XC18   inn    outp   cap_cmim w=63.2u l=63.2u          $ matches XC17
 
 * dummy units
-XC19   vss    vss    cap_cmim w=63.2u l=63.2u          $ ring and two inner places, same etch as the units
+XC19   vss    vss    cap_cmim w=63.2u l=63.2u          $ ring of dummy units, same etch as the active ones
 XC20   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
 XC21   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
 XC22   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
@@ -67,6 +67,4 @@ XC37   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
 XC38   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
 XC39   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
 XC40   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
-XC41   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
-XC42   vss    vss    cap_cmim w=63.2u l=63.2u          $ matches XC19
 .ends amp_core
