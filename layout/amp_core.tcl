@@ -341,6 +341,20 @@ via via5 metal5 metal6 $tv1_x $y 1.0 0.5
 rect metal5 [expr {$tv1_x - 2.0}] [expr {$y - 3.0}] [expr {$x - $unit / 2 + 1.0}] [expr {$y + 3.0}]
 port_label vss metal5 [expr {$tv1_x - 2.0}] [expr {$y - 3.0}] [expr {$tv1_x + 2.0}] [expr {$y + 3.0}]
 
+# substrate tie below it, so the wiring's substrate capacitance returns to vss
+set tap_y [expr {$y - 12.0}]
+rect psubdiff [expr {$tv1_x - 1.5}] [expr {$tap_y - 1.5}] [expr {$tv1_x + 1.5}] [expr {$tap_y + 1.5}]
+rect psubdiffcont [expr {$tv1_x - 0.5}] [expr {$tap_y - 0.5}] [expr {$tv1_x + 0.5}] [expr {$tap_y + 0.5}]
+rect metal1 [expr {$tv1_x - 1.0}] [expr {$tap_y - 1.0}] [expr {$tv1_x + 3.0}] [expr {$tap_y + 1.0}]
+via via1 metal1 metal2 [expr {$tv1_x + 2.5}] $tap_y 0.6 0.2
+rect metal2 [expr {$tv1_x + 2.0}] [expr {$tap_y - 0.5}] [expr {$tv1_x + 4.5}] [expr {$tap_y + 0.5}]
+via via2 metal2 metal3 [expr {$tv1_x + 4.5}] $tap_y 0.6 0.2
+rect metal3 [expr {$tv1_x + 4.0}] [expr {$tap_y - 0.5}] [expr {$tv1_x + 6.5}] [expr {$tap_y + 0.5}]
+via via3 metal3 metal4 [expr {$tv1_x + 6.5}] $tap_y 0.6 0.2
+rect metal4 [expr {$tv1_x + 6.0}] [expr {$tap_y - 0.5}] [expr {$tv1_x + 8.5}] [expr {$tap_y + 0.5}]
+via via4 metal4 metal5 [expr {$tv1_x + 8.5}] $tap_y 0.6 0.2
+rect metal5 [expr {$tv1_x + 7.5}] [expr {$tap_y - 1.0}] [expr {$tv1_x + 9.5}] [expr {$y - 2.0}]
+
 # ------------------------------------------------------------------------------
 # Pair to array
 # ------------------------------------------------------------------------------
