@@ -17,7 +17,16 @@ Vref    vref_in 0     1.2
 Rref    vref_in vref  10k
 Vdem    dem    0      {vddd}
 Vblk    blk    0      0
-Vrst    rst_amp 0     0
+
+* Reset released after power-up
+* The transient operating point holds every source at its starting value, so
+* the reset is released by this RC instead. Its gate follows vdd up, which
+* ties each summing node to its output until the outputs have settled (the
+* switch opens after about 250 us), and has fallen to a few mV by the end of
+* the 6 ms run. At 1 kHz the gate is grounded as before.
+Vrst    rst_off 0     0
+Rrst    rst_off rst_amp 1Meg
+Crst    vdd    rst_amp 1n
 Cadc_p  out_p  0      5p
 Cadc_n  out_n  0      5p
 
@@ -25,8 +34,10 @@ Cadc_n  out_n  0      5p
 * Noiseless sense pair
 * ------------------------------------------------------------------------------
 * The cell's own thermal noise is excluded, so every cell element is noiseless.
+* The solution sits at vsol, where the return amplifier of exc holds it.
+Vsol    vsol   0      1.0
 Vin     sol_p  sol_n  dc 0 ac 1
-Rsol    sol_n  0      417      noisy=0
+Rsol    sol_n  vsol   417      noisy=0
 Cdl_p   es_p   sol_p  20n
 Rct_p   es_p   sol_p  5Meg     noisy=0
 Cdl_n   es_n   sol_n  20n
@@ -46,13 +57,28 @@ Cw_outp outp   0      30f
 Cw_outn outn   0      30f
 
 .control
-* KLU breaks .noise, and the operating point is found by transient as in
-* the channel benches.
+* KLU breaks .noise.
 option sparse
-optran 1 1 1 100n 300u 0
+
+* Operating point
+* The pseudo-resistors carry femtoamperes, far below the current tolerance,
+* so Newton accepts the summing nodes wherever the transient operating point
+* leaves them. That point is therefore a power-up with the reset closed.
+optran 1 1 1 100n 6m 0
+op
+let vdd_v    = v(vdd)
+let rst_v    = v(rst_amp)
+let sum_p_v  = v(xamp.inp)
+let sum_n_v  = v(xamp.inn)
+let out_cm_v = (v(outp) + v(outn)) / 2
+print vdd_v rst_v sum_p_v sum_n_v out_cm_v
+
+* Noise at 1 kHz
+* reset clears the state of the first run, so the noise analysis finds its
+* operating point along exactly the same path.
+reset
 noise v(outp,outn) vin dec 10 1k 1k
-setplot noise1
-let vn_nv = inoise_spectrum * 1e9
-print vn_nv
+let vn_raw_nv = inoise_spectrum * 1e9
+print vn_raw_nv
 .endc
 .end

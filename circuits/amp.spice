@@ -1,6 +1,7 @@
 * ==============================================================================
 * amp.spice  capacitively coupled fully differential sense amplifier
 * ==============================================================================
+.include amp_core.spice
 
 * ------------------------------------------------------------------------------
 * Bias voltages
@@ -12,7 +13,7 @@ XM0    ib_amp ib_amp vdd    vdd  sg13_hv_pmos w=16u   l=2u  ng=1 as=9.6p  ad=9.6
 
 * NMOS sink bias
 XM1    vbn    ib_amp vdd    vdd  sg13_hv_pmos w=6.4u  l=2u  ng=1 as=3.84p ad=3.84p ps=14u   pd=14u   $ 1 uA
-XM2    vbn    vbn    vss    vss  sg13_hv_nmos w=12u   l=30u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ density of the fixed sinks
+XM2    vbn    vbn    vss    vss  sg13_hv_nmos w=24u   l=60u ng=1 as=14.4p ad=14.4p ps=49.2u pd=49.2u $ density and length of the fixed sinks
 
 * NMOS cascode bias
 XM3    vbnc   ib_amp vdd    vdd  sg13_hv_pmos w=3.2u  l=2u  ng=1 as=1.92p ad=1.92p ps=7.6u  pd=7.6u  $ 0.5 uA
@@ -20,7 +21,7 @@ XM4    vbnc   vbnc   vss    vss  sg13_hv_nmos w=1u    l=20u ng=1 as=0.6p  ad=0.6
 
 * PMOS cascode bias
 XM5    vbpc   vbpc   vdd    vdd  sg13_hv_pmos w=1u    l=10u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ weak diode, high Vsg
-XM6    vbpc   vbn    vss    vss  sg13_hv_nmos w=6u    l=30u ng=1 as=3.6p  ad=3.6p  ps=13.2u pd=13.2u $ 0.5 uA, half of XM2
+XM6    vbpc   vbn    vss    vss  sg13_hv_nmos w=12u   l=60u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 0.5 uA, half of XM2
 
 * mid-supply reference
 XR0    vdd    vcm    vss    rppd w=0.5u l=3940u b=0                                                  $ 2 Mohm, matches XR1
@@ -30,20 +31,18 @@ Cw_ib_amp ib_amp vss 50f
 .ends amp_bias
 
 * ------------------------------------------------------------------------------
-* Folded-cascode OTA
+* Folded-cascode OTA, without its input pair
 * ------------------------------------------------------------------------------
-.subckt amp_ota vdd vss inp inn outp outn cmfb vbp vbn vbpc vbnc
+.subckt amp_ota vdd vss tail foldn foldp outp outn cmfb vbp vbn vbpc vbnc
 
-* tail and input pair
+* tail
 XM1    tail   vbp    vdd    vdd  sg13_hv_pmos w=204.8u l=2u ng=8  as=46.6p ad=38.9p ps=260u pd=208u $ 32 uA, low Vsd for input range
-XM2    foldn  inp    tail   tail sg13_hv_pmos w=1600u l=2.5u ng=32 as=319p ad=304p  ps=1713u pd=1612u $ 4000 um2 for flicker, wide for gm
-XM3    foldp  inn    tail   tail sg13_hv_pmos w=1600u l=2.5u ng=32 as=319p ad=304p  ps=1713u pd=1612u $ matches XM2
 
 * folding sinks
-XM4    foldn  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ 18 uA, long for flicker
-XM5    foldp  vbn    vss    vss  sg13_hv_nmos w=210u  l=30u ng=8  as=47.8p ad=39.9p ps=266u  pd=213u  $ matches XM4
-XM6    foldn  cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1  as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 2 uA, small CMFB share for low noise
-XM7    foldp  cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1  as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ matches XM6
+XM4    foldn  vbn    vss    vss  sg13_hv_nmos w=420u  l=60u ng=8  as=95.6p ad=79.8p ps=532u  pd=426u  $ 18 uA, 60 um for flicker at ff_hot
+XM5    foldp  vbn    vss    vss  sg13_hv_nmos w=420u  l=60u ng=8  as=95.6p ad=79.8p ps=532u  pd=426u  $ matches XM4
+XM6    foldn  cmfb   vss    vss  sg13_hv_nmos w=4u    l=32u ng=1  as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ 2 uA, small and long CMFB share for low noise
+XM7    foldp  cmfb   vss    vss  sg13_hv_nmos w=4u    l=32u ng=1  as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ matches XM6
 
 * cascodes
 XM8    outn   vbnc   foldn  vss  sg13_hv_nmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ 4 uA, low Vdsat
@@ -52,8 +51,8 @@ XM10   outn   vbpc   topn   vdd  sg13_hv_pmos w=16u   l=2u  ng=1  as=9.6p  ad=9.
 XM11   outp   vbpc   topp   vdd  sg13_hv_pmos w=16u   l=2u  ng=1  as=9.6p  ad=9.6p  ps=33.2u pd=33.2u $ matches XM10
 
 * load sources
-XM12   topn   vbp    vdd    vdd  sg13_hv_pmos w=116u  l=8u  ng=4  as=30.7p ad=22p   ps=176u  pd=118u  $ 4 uA, long for flicker
-XM13   topp   vbp    vdd    vdd  sg13_hv_pmos w=116u  l=8u  ng=4  as=30.7p ad=22p   ps=176u  pd=118u  $ matches XM12
+XM12   topn   vbp    vdd    vdd  sg13_hv_pmos w=232u  l=16u ng=4  as=61.4p ad=44p   ps=352u  pd=236u  $ 4 uA, long for flicker
+XM13   topp   vbp    vdd    vdd  sg13_hv_pmos w=232u  l=16u ng=4  as=61.4p ad=44p   ps=352u  pd=236u  $ matches XM12
 
 Cw_tail tail   vss 20f
 .ends amp_ota
@@ -78,38 +77,16 @@ XM2    sense  average tail  tail sg13_hv_pmos w=32u   l=2u  ng=1 as=19.2p ad=19.
 XM3    cmfb   vcm    tail   tail sg13_hv_pmos w=32u   l=2u  ng=1 as=19.2p ad=19.2p ps=65.2u pd=65.2u $ matches XM2
 
 * loads
-XM4    cmfb   cmfb   vss    vss  sg13_hv_nmos w=12u   l=12u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ 2 uA, copied 1:1 to the CMFB sinks
-XM5    sense  sense  vss    vss  sg13_hv_nmos w=12u   l=12u ng=1 as=7.2p  ad=7.2p  ps=25.2u pd=25.2u $ matches XM4
+XM4    cmfb   cmfb   vss    vss  sg13_hv_nmos w=4u    l=32u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ 2 uA, copied 1:1 to the CMFB sinks
+XM5    sense  sense  vss    vss  sg13_hv_nmos w=4u    l=32u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ matches XM4
 
 Cw_average average vss 20f
 .ends amp_cmfb
 
 * ------------------------------------------------------------------------------
-* Feedback network
+* Pseudo-resistors and reset
 * ------------------------------------------------------------------------------
-.subckt amp_feedback vdd vss rst_amp es_p es_n inp inn outp outn
-
-* input capacitors, 8 units each
-XCS1   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS2   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS3   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS4   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS5   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS6   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS7   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS8   es_p   inp    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS9   es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS10  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS11  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS12  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS13  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS14  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS15  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-XCS16  es_n   inn    cap_cmim w=63.2u l=63.2u                                                         $ 6 pF unit
-
-* feedback capacitors
-XCF1   outn   inp    cap_cmim w=63.2u l=63.2u                                                         $ one unit, gain of 8
-XCF2   outp   inn    cap_cmim w=63.2u l=63.2u                                                         $ one unit, gain of 8
+.subckt amp_feedback vdd vss rst_amp inp inn outp outn
 
 * pseudo-resistors
 * Gate and well of each pair sit on its middle node, so one device of the pair
@@ -141,7 +118,8 @@ Cw_inn  inn    vss 50f
 * ------------------------------------------------------------------------------
 .subckt amp vdd vss ib_amp rst_amp es_p es_n outp outn
 Xbias      vdd vss ib_amp vbn vbpc vbnc vcm                            amp_bias
-Xota       vdd vss inp inn outp outn cmfb ib_amp vbn vbpc vbnc         amp_ota
+Xota       vdd vss tail foldn foldp outp outn cmfb ib_amp vbn vbpc vbnc amp_ota
 Xcmfb      vdd vss outp outn vcm ib_amp cmfb                           amp_cmfb
-Xfeedback  vdd vss rst_amp es_p es_n inp inn outp outn                 amp_feedback
+Xcore      vss tail foldn foldp inp inn es_p es_n outp outn            amp_core
+Xfeedback  vdd vss rst_amp inp inn outp outn                           amp_feedback
 .ends amp

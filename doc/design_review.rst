@@ -118,3 +118,99 @@ that covers it. No limit was eased for any of them.
        several output levels and the source current against terminal
        voltage, all from block runs at the same corner.
      - model_nonlinearity, once the model is built (listed as pending)
+
+2. Review of the first landing
+==============================
+
+The landed channel was read as netlists, benches, CI log and one period of
+waveform, and a clean clone was run once. The change that answers D1 was then
+reviewed again from the specification and the revised plan alone (T1 to T4).
+The following table gives each finding with its fix and the run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - netdc at ff_hot, 417 ohm, +200 mV on ea_p. With a fixed return the
+       solution steps by the drive-pair DC at every edge, and the charge of
+       the sense pads, of the amplifier inputs through Cs and of the outer
+       pads crosses the double layers in one direction every period. Net DC
+       read 8.4 nA to 12.0 nA.
+     - serious
+     - A return amplifier in exc drives ret so that the sense common mode
+       stays at vsol. The new output pol keeps one low side closed through a
+       two-tick dead time, and the low sides change over in its middle,
+       break before make.
+     - net_dc_current (every corner, 10 samples), the return-loop rows of
+       retloop, startup
+   * - D2
+     - Each release of an exc shifter waited for a 0.2 uA pull-up to charge
+       about 60 fF (45 ns to 200 ns), while assertion took a few ns. The
+       overlap set the dummy's share of the cell current, and the benches
+       needed 100 ns edges, 0.2 us steps and segmented supply ramps.
+     - minor
+     - Ordinary level shifters followed by a matched non-overlap stage with
+       an overlap near 10 ns. Benches use edges of at most 10 ns and plain
+       supply ramps.
+     - chan at every corner (source node, highest driven terminal), netdc,
+       the CI time
+   * - D3
+     - Every Cs and Cf had its top plate on es_p, es_n or an output, so the
+       bottom-plate parasitic sat on the summing node. Noise at ff_hot was
+       23.9 nV/rtHz on the schematic, and about 1.5 pF more after extraction
+       takes it past 25 nV/rtHz.
+     - minor
+     - Top plates on inp and inn, in the schematic and in the drawn core.
+       The schematic must read at most 22.5 nV/rtHz at every corner before
+       the core is drawn.
+     - noise on the schematic, then noise_extracted on the drawn core
+   * - D4
+     - The noise and stability operating points came from ngspice's
+       transient fallback. At tt the summing nodes sat at 0.27 V while the
+       outputs sat at 1.66 V, so the noise figure was judged at a wrong bias.
+     - serious
+     - Each AC and noise bench prints the summing-node and output
+       common-mode voltages, and its figures are withheld when they are out
+       of range.
+     - noise and stab at every corner
+   * - T1
+     - ss_cold, 21.3 kohm, +200 mV on ea_p, solution held at vref. The
+       driven terminal reaches 1.81 V, and with the loop's overshoot 1.95 V
+       to 2.02 V, while a 40/0.45 um switch with 3.0 V on its gate passes
+       11.1 uA only below 1.97 V.
+     - serious
+     - vsol = 1.0 V, derived from vref without loading it. chan, edc and
+       netdc print the highest driven terminal and dummy node.
+     - the driven-terminal rows at every corner, edc and netdc
+   * - T2
+     - With rst_amp closed each Cs reaches the held outputs, so the solution
+       carries about 111 pF instead of 27 pF and the return loop's pole moves
+       from 184 kHz to 45 kHz. A loop with 45 degrees while tracking has
+       about 14 degrees in rest.
+     - serious
+     - Phase margin of at least 45 degrees in both states, at 417 ohm and
+       21.3 kohm.
+     - return-loop rows of retloop at every corner
+   * - T3
+     - During each overlap the dummy takes (Vsrc - ret)/Rd, which differs by
+       the drive-pair DC between the halves. 45 ns to 200 ns into 40 kohm
+       gives 0.9 nA to 4 nA at 200 mV.
+     - minor
+     - An overlap near 10 ns from the matched non-overlap stage, budgeted as
+       4 dVdc t_ov f / Rd.
+     - net_dc_current and net_dc_current_stretch
+   * - T4
+     - The plan counted six phase signals and said that exactly one low side
+       is always closed. A bench built from it leaves pol undriven, and break
+       before make leaves no low side closed for a few ns.
+     - minor
+     - Seven phase signals. At most one low side is closed, and none only
+       during the break.
+     - sequencer test of make test, chan
