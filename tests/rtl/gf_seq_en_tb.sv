@@ -8,9 +8,9 @@ module gf_seq_en_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b0;
-    logic ph_p, ph_n, dum, rest, dem, blk;
+    logic ph_p, ph_n, dum, pol, rest, dem, blk;
 
-    gf_seq dut (.clk, .rst_n, .en, .ph_p, .ph_n, .dum, .rest, .dem, .blk);
+    gf_seq dut (.clk, .rst_n, .en, .ph_p, .ph_n, .dum, .pol, .rest, .dem, .blk);
 
     always #3906.25 clk = ~clk;
 
@@ -31,18 +31,21 @@ module gf_seq_en_tb;
     task automatic check_tick(input int tick);
         int half;
         half = tick % 64;
-        expect_true(ph_p === (tick >= 1 && tick <= 63), $sformatf("ph_p at tick %0d", tick));
-        expect_true(ph_n === (tick >= 65 && tick <= 127), $sformatf("ph_n at tick %0d", tick));
-        expect_true(dum === (half == 0), $sformatf("dum at tick %0d", tick));
+        expect_true(ph_p === (tick >= 2 && tick <= 63), $sformatf("ph_p at tick %0d", tick));
+        expect_true(ph_n === (tick >= 66 && tick <= 127), $sformatf("ph_n at tick %0d", tick));
+        expect_true(dum === (half <= 1), $sformatf("dum at tick %0d", tick));
+        expect_true(pol === (tick >= 1 && tick <= 64), $sformatf("pol at tick %0d", tick));
         expect_true(rest === 1'b0, $sformatf("rest at tick %0d", tick));
-        expect_true(dem === (tick >= 2 && tick <= 65), $sformatf("dem at tick %0d", tick));
-        expect_true(blk === (half <= 4 || half == 63), $sformatf("blk at tick %0d", tick));
+        expect_true(dem === (tick >= 3 && tick <= 66), $sformatf("dem at tick %0d", tick));
+        expect_true(blk === (half <= 5 || half == 63), $sformatf("blk at tick %0d", tick));
         expect_true(!(ph_p && ph_n), $sformatf("both bridge phases at tick %0d", tick));
+        expect_true(!(dum && (ph_p || ph_n)), $sformatf("dummy with a bridge phase at tick %0d", tick));
     endtask
 
     task automatic check_idle(input string where);
         expect_true(ph_p === 1'b0 && ph_n === 1'b0, {"bridge open ", where});
         expect_true(dum === 1'b1 && rest === 1'b1 && blk === 1'b1, {"idle phases ", where});
+        expect_true(pol === 1'b0 && dem === 1'b0, {"ea_p return and straight demodulator ", where});
     endtask
 
     // ------------------------------------------------------------------------
@@ -72,7 +75,7 @@ module gf_seq_en_tb;
         end
         expect_true(ticks == 128 * periods, $sformatf("burst of %0d ticks, %0d periods asked", ticks, periods));
         expect_true(high_p == high_n, $sformatf("ph_p %0d ticks against ph_n %0d", high_p, high_n));
-        expect_true(high_p == 63 * periods, $sformatf("ph_p %0d ticks in %0d periods", high_p, periods));
+        expect_true(high_p == 62 * periods, $sformatf("ph_p %0d ticks in %0d periods", high_p, periods));
         check_idle("after burst");
     endtask
 
