@@ -11,7 +11,7 @@ gleanfront demodulated offset with the inner segment shorted
 * ------------------------------------------------------------------------------
 * The sense pair sees no signal, so what the output holds is offset of the
 * demodulator, the buffers and edges leaking past the blanking.
-Xshort     d_ph_p d_ph_n d_dum d_rest d_dem d_blk out_p out_n gf_channel rseg=417 rin=1m
+Xshort     d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk out_p out_n gf_channel rseg=417 rin=1m
 
 .control
 save out_p out_n

@@ -7,4 +7,4 @@
 * to 4.20903125 ms.
 Vrst    rst_ctl 0      pwl 0 0 200u 0 200.01u 1
 Ven     en_ctl  0      1
-Xseq    rst_ctl en_ctl d_ph_p d_ph_n d_dum d_rest d_dem d_blk gf_sequencer
+Xseq    rst_ctl en_ctl d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk gf_sequencer

@@ -1,20 +1,16 @@
 * ==============================================================================
 * gleanfront.spice  conductivity channel top level
 * ==============================================================================
-.include bias.spice
-.include exc.spice
-.include amp.spice
-.include demod.spice
-.include buf.spice
+* The five blocks come from their own files, which signoff supplies as cells.
 
-.subckt gleanfront vdd vss vddd vref ph_p ph_n dum rest dem blk
+.subckt gleanfront vdd vss vddd vref ph_p ph_n dum pol rest dem blk
 + ea_p ea_n es_p es_n out_p out_n
 
 * ------------------------------------------------------------------------------
 * Bias and excitation
 * ------------------------------------------------------------------------------
 Xbias   vdd vss vref ib_exc ib_amp ib_buf                   bias
-Xexc    vdd vss vddd ib_exc ph_p ph_n dum rest ea_p ea_n rst_amp exc
+Xexc    vdd vss vddd vref ib_exc ph_p ph_n dum pol rest es_p es_n ea_p ea_n rst_amp exc
 
 * ------------------------------------------------------------------------------
 * Sense path

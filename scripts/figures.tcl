@@ -82,6 +82,13 @@ proc figures::read_columns {path count} {
     return $columns
 }
 
+proc figures::within {name value low high} {
+    if {$value < $low || $value > $high} {
+        error "$name = $value is outside $low to $high"
+    }
+    return $value
+}
+
 proc figures::largest_magnitude {numbers} {
     if {[llength $numbers] == 0} {
         error "nothing to compare"

@@ -23,6 +23,19 @@ proc bench_chan {folder} {
     print_figure lin_pct   [figures::linearity_pct $low $mid $full]
     print_figure idd_ua    [expr {[figures::largest_magnitude $currents] * 1e6}]
     print_figure src_max_v [tcl::mathfunc::max {*}$sources]
+    print_terminals $values {417 5k 21k}
+}
+
+# Highest driven terminal and dummy node over every channel of a run
+proc print_terminals {values tags} {
+    set drives {}
+    set dummies {}
+    foreach tag $tags {
+        lappend drives drv_$tag
+        lappend dummies dum_$tag
+    }
+    print_figure drv_max_v [tcl::mathfunc::max {*}[figures::need $values {*}$drives]]
+    print_figure dum_max_v [tcl::mathfunc::max {*}[figures::need $values {*}$dummies]]
 }
 
 proc bench_edc {folder} {
@@ -35,6 +48,13 @@ proc bench_edc {folder} {
             vo_${tag}_eap vo_${tag}_ean vo_${tag}_esp vo_${tag}_esn]
     }
     print_figure shift_pct [figures::shift_pct $baselines $shifted [dict get $baselines 21300]]
+    set tags {}
+    foreach resistance {417 21k} {
+        foreach run {0 eap ean esp esn} {
+            lappend tags ${resistance}_$run
+        }
+    }
+    print_terminals $values $tags
 }
 
 proc bench_netdc {folder} {
@@ -48,6 +68,7 @@ proc bench_netdc {folder} {
         }
     }
     print_figure idc_na [expr {[figures::largest_magnitude [figures::need $values {*}$names]] * 1e9}]
+    print_terminals $values {417_pos 417_neg 21k_pos 21k_neg}
 }
 
 proc bench_offset {folder} {
@@ -65,6 +86,26 @@ proc bench_stab {folder} {
             lappend margins [figures::phase_margin $frequencies $gains]
         }
         print_figure $figure [tcl::mathfunc::min {*}$margins]
+    }
+}
+
+# Return loop at 417 ohm and 21.3 kohm, reset open and closed. The operating
+# point is checked first, because a failed one becomes a transient one and
+# its margins would still print.
+proc bench_retloop {folder} {
+    set values [figures::read_measures [file join $folder run.log]]
+    set vsol [lindex [figures::need $values vsol_v] 0]
+    figures::within vsol_v $vsol 0.9 1.1
+    foreach case {417_track 417_rest 21k_track 21k_rest} {
+        lassign [figures::need $values ret_${case}_v sol_${case}_v sum_${case}_v] ret solution summing
+        figures::within ret_${case}_v $ret 0.3 1.5
+        figures::within sol_${case}_v $solution [expr {$vsol - 0.05}] [expr {$vsol + 0.05}]
+        figures::within sum_${case}_v $summing 1.2 2.1
+    }
+    foreach case {417_track 417_rest 21k_track 21k_rest} {
+        lassign [figures::probe_loop_gain [file join $folder ret_${case}_v.dat] \
+                                          [file join $folder ret_${case}_i.dat]] frequencies gains
+        print_figure ret_pm_${case}_deg [figures::phase_margin $frequencies $gains]
     }
 }
 

@@ -35,13 +35,16 @@ test chan-known {figures of a known straight channel with a 0.1 % bow} -body {
          [near [dict get $figures tz_norm] 1.0 1e-4] \
          [near [dict get $figures lin_pct] 0.1 1e-4] \
          [near [dict get $figures idd_ua] 95.0 1e-3] \
-         [near [dict get $figures src_max_v] 1.5 1e-6]
-} -result {1 1 1 1 1}
+         [near [dict get $figures src_max_v] 1.5 1e-6] \
+         [near [dict get $figures drv_max_v] 1.75 1e-6] \
+         [near [dict get $figures dum_max_v] 1.4 1e-6]
+} -result {1 1 1 1 1 1 1}
 
-test chan-swapped {worst supply current and source node in the other order} -body {
+test chan-swapped {worst supply current and nodes in the other order} -body {
     set figures [post chan [file join $cases chan_swapped]]
-    list [near [dict get $figures idd_ua] 95.0 1e-3] [near [dict get $figures src_max_v] 1.5 1e-6]
-} -result {1 1}
+    list [near [dict get $figures idd_ua] 95.0 1e-3] [near [dict get $figures src_max_v] 1.5 1e-6] \
+         [near [dict get $figures drv_max_v] 1.75 1e-6] [near [dict get $figures dum_max_v] 1.4 1e-6]
+} -result {1 1 1 1}
 
 test chan-garbled {a garbled value stops the script} -body {
     post chan [file join $cases garbled]
@@ -64,8 +67,9 @@ test chan-sign {a reversed channel reads a negative transimpedance} -body {
 # ------------------------------------------------------------------------------
 test edc-known {largest shift is 0.0004 V at 417 ohm over 1.6 V} -body {
     set figures [post edc [file join $cases edc_known]]
-    near [dict get $figures shift_pct] 0.025 1e-6
-} -result 1
+    list [near [dict get $figures shift_pct] 0.025 1e-6] \
+         [near [dict get $figures drv_max_v] 1.82 1e-6] [near [dict get $figures dum_max_v] 1.71 1e-6]
+} -result {1 1 1}
 
 test edc-orders {the worst shift is found in either order} -body {
     set base [dict create 417 0.0 21300 1.0]
@@ -75,8 +79,9 @@ test edc-orders {the worst shift is found in either order} -body {
 
 test netdc-known {largest absolute mean current is 6.5 nA} -body {
     set figures [post netdc [file join $cases netdc_known]]
-    near [dict get $figures idc_na] 6.5 1e-6
-} -result 1
+    list [near [dict get $figures idc_na] 6.5 1e-6] \
+         [near [dict get $figures drv_max_v] 1.64 1e-6] [near [dict get $figures dum_max_v] 1.58 1e-6]
+} -result {1 1 1}
 
 test netdc-missing {a run left out stops the script} -body {
     post netdc [file join $cases edc_known]
@@ -153,6 +158,46 @@ test loop-garbled {a short row in a probe file is an error} -body {
     close $channel
     figures::read_columns [file join $folder loop_v.dat] 6
 } -returnCodes error -match glob -result {*expected 6 columns*}
+
+# ------------------------------------------------------------------------------
+# Return loop
+# ------------------------------------------------------------------------------
+# Four loops of unequal gain, so each figure must come from its own files.
+proc write_return_loops {folder} {
+    file delete -force $folder
+    file copy [file join $::cases retloop_known] $folder
+    foreach {case gain} {417_track 1000.0 417_rest 300.0 21k_track 3000.0 21k_rest 100.0} {
+        set probe [file join $folder probe_$case]
+        write_probe_files $probe $gain 0.1
+        file rename [file join $probe loop_v.dat] [file join $folder ret_${case}_v.dat]
+        file rename [file join $probe loop_i.dat] [file join $folder ret_${case}_i.dat]
+    }
+}
+
+test retloop-known {each case prints the margin of its own loop} -body {
+    set folder [file join $root build tests retloop_known]
+    write_return_loops $folder
+    set figures [post retloop $folder]
+    set result {}
+    foreach {case gain} {417_track 1000.0 417_rest 300.0 21k_track 3000.0 21k_rest 100.0} {
+        lappend result [near [dict get $figures ret_pm_${case}_deg] [two_pole_margin [expr {$gain / 1.1}]] 0.2]
+    }
+    set result
+} -result {1 1 1 1}
+
+test retloop-bad-point {a solution far from vsol stops the script} -body {
+    set folder [file join $root build tests retloop_bad_point]
+    write_return_loops $folder
+    file copy -force [file join $cases retloop_bad_point run.log] $folder
+    post retloop $folder
+} -returnCodes error -match glob -result {*sol_21k_rest_v*outside*}
+
+test retloop-missing {a missing probe file stops the script} -body {
+    set folder [file join $root build tests retloop_missing]
+    write_return_loops $folder
+    file delete [file join $folder ret_21k_rest_i.dat]
+    post retloop $folder
+} -returnCodes error -match glob -result {*no data file*}
 
 # ------------------------------------------------------------------------------
 # Start-up
