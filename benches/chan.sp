@@ -16,7 +16,7 @@ save out_low_p out_low_n out_mid_p out_mid_n out_full_p out_full_n
 + xlow.xdut.xexc.src xmid.xdut.xexc.src xfull.xdut.xexc.src
 + xfull.xdut.outp xfull.xdut.outn xfull.xdut.dmp xfull.xdut.dmn
 + xlow.ea_p xlow.ea_n xlow.xdut.xexc.dummy xmid.ea_p xmid.ea_n xmid.xdut.xexc.dummy xfull.ea_p xfull.ea_n xfull.xdut.xexc.dummy
-tran 0.5u 4.21m 0 0.2u uic
+tran 0.5u 4.21m 0 0.5u uic
 let vo_417_diff = v(out_low_p) - v(out_low_n)
 meas tran vo_417 avg vo_417_diff from=2.20903125m to=4.20903125m
 let vo_5k_diff = v(out_mid_p) - v(out_mid_n)

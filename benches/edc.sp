@@ -25,7 +25,7 @@ X21k_esn   d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk o_21k_esn_p o_21k_esn_n 
 save o_417_0_p o_417_0_n o_417_eap_p o_417_eap_n o_417_ean_p o_417_ean_n o_417_esp_p o_417_esp_n o_417_esn_p o_417_esn_n
 + o_21k_0_p o_21k_0_n o_21k_eap_p o_21k_eap_n o_21k_ean_p o_21k_ean_n o_21k_esp_p o_21k_esp_n o_21k_esn_p o_21k_esn_n
 + x417_0.ea_p x417_0.ea_n x417_0.xdut.xexc.dummy x417_eap.ea_p x417_eap.ea_n x417_eap.xdut.xexc.dummy x417_ean.ea_p x417_ean.ea_n x417_ean.xdut.xexc.dummy x417_esp.ea_p x417_esp.ea_n x417_esp.xdut.xexc.dummy x417_esn.ea_p x417_esn.ea_n x417_esn.xdut.xexc.dummy x21k_0.ea_p x21k_0.ea_n x21k_0.xdut.xexc.dummy x21k_eap.ea_p x21k_eap.ea_n x21k_eap.xdut.xexc.dummy x21k_ean.ea_p x21k_ean.ea_n x21k_ean.xdut.xexc.dummy x21k_esp.ea_p x21k_esp.ea_n x21k_esp.xdut.xexc.dummy x21k_esn.ea_p x21k_esn.ea_n x21k_esn.xdut.xexc.dummy
-tran 0.5u 4.21m 0 0.25u uic
+tran 0.5u 4.21m 0 0.5u uic
 let vo_417_0_diff = v(o_417_0_p) - v(o_417_0_n)
 meas tran vo_417_0 avg vo_417_0_diff from=2.20903125m to=4.20903125m
 let vo_417_eap_diff = v(o_417_eap_p) - v(o_417_eap_n)

@@ -60,6 +60,10 @@ Rblk     o_blk  blk  2k
 * ------------------------------------------------------------------------------
 * Models
 * ------------------------------------------------------------------------------
+* The bridges give 100 ns edges. With 10 ns or 30 ns edges every channel
+* deck that holds the demodulator or the buffer stops with a time step too
+* small at the start of some bridge edge, at delta = delmin, even with every
+* exc edge static. The cause is not isolated yet.
 * The sequencer's outputs leave 2 us after each clock edge, which is more
 * than the largest analog step. d_cosim then never has to cut back a step that it has
 * already run Icarus through, which Icarus can't undo.
@@ -69,4 +73,4 @@ Rblk     o_blk  blk  2k
 .model gf_inverter    d_inverter
 .model gf_or          d_or
 .model gf_and         d_and
-.model gf_bridge      dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=10n t_fall=10n
+.model gf_bridge      dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=100n t_fall=100n

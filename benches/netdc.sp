@@ -21,7 +21,7 @@ X21k_neg   d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk o_21k_neg_p o_21k_neg_n 
 save v.x417_pos.xcell.vdc_ea_p#branch v.x417_pos.xcell.vdc_ea_n#branch v.x417_neg.xcell.vdc_ea_p#branch v.x417_neg.xcell.vdc_ea_n#branch
 + v.x21k_pos.xcell.vdc_ea_p#branch v.x21k_pos.xcell.vdc_ea_n#branch v.x21k_neg.xcell.vdc_ea_p#branch v.x21k_neg.xcell.vdc_ea_n#branch
 + x417_pos.ea_p x417_pos.ea_n x417_pos.xdut.xexc.dummy x417_neg.ea_p x417_neg.ea_n x417_neg.xdut.xexc.dummy x21k_pos.ea_p x21k_pos.ea_n x21k_pos.xdut.xexc.dummy x21k_neg.ea_p x21k_neg.ea_n x21k_neg.xdut.xexc.dummy
-tran 0.5u 2.21m 0 0.25u uic
+tran 0.5u 2.21m 0 0.5u uic
 meas tran idc_417_pos_ea_p avg v.x417_pos.xcell.vdc_ea_p#branch from=1.20903125m to=2.20903125m
 meas tran idc_417_pos_ea_n avg v.x417_pos.xcell.vdc_ea_n#branch from=1.20903125m to=2.20903125m
 meas tran idc_417_neg_ea_p avg v.x417_neg.xcell.vdc_ea_p#branch from=1.20903125m to=2.20903125m

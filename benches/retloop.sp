@@ -49,7 +49,7 @@ X21k_rest   vdd vddd vref low  high x21kr_p x21kr_n y21kr_p y21kr_n ret_21k_rest
 * The pseudo-resistors leave the plain operating point ill-conditioned, so
 * it is found by 300 us of transient. The operating point is printed first,
 * because a failed one silently becomes a transient one.
-optran 1 1 1 1u 300u 0
+optran 1 1 1 1u 300u 20u
 op
 print v(x417_track.xexc.ret) v(x417_rest.xexc.ret) v(x21k_track.xexc.ret) v(x21k_rest.xexc.ret)
 let ret_417_track_v = v(x417_track.xexc.ret)

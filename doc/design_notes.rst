@@ -56,6 +56,28 @@ a bench is named. The bench figures come from the schematic as well.
      - The inner electrodes of the test cell were tied to ground and
        leaked cell current.
      - Test cell corrected. The block itself was not changed.
+   * - exc
+     - With vdd up and vddd at 0 V each shifter output inverter sat at
+       mid-rail, and the channel drew 460 uA.
+     - The released side of each cross-coupled shifter floated near 1.3 V.
+     - Weak NMOS keepers make every shifter latch static.
+   * - exc
+     - At power-up the dummy switch opened while vddd was still at 0.62 V,
+       and the source node rose to vdd.
+     - The core supply sense turned at a lower vddd than the shifters did.
+     - The sense is a latch like the shifters with half their input width,
+       so it turns near 0.9 V, about 80 mV to 110 mV above every shifter at
+       each corner.
+   * - exc
+     - The core supply sense sat at 2.5 V with vddd present, and its output
+       inverter drew about 60 uA.
+     - Its 1 um input device could not overpower a 1/1 um pull-up at 1.2 V.
+     - Pull-ups of every latch lengthened to 2 um and the sense input
+       widened to 2 um.
+   * - exc
+     - The dummy overlap was 7 ns, shorter than the 10 ns of the plan.
+     - A 0.15 pF delay capacitor gave 3.5 ns on top of the 3 ns latch release.
+     - 0.38 pF in each overlap delay cell.
    * - gf_seq
      - The channel stopped converging when demodulator and bridge controls
        moved on the same clock edge.
@@ -115,3 +137,15 @@ circuits. They are recorded because each one shaped the benches.
        (section 6). They still sit far inside the 7.8 us
        tick, and the make-before-break overlap of exc is set by its own
        shifters.
+   * - "Timestep too small" at the start of a bridge edge, with delta cut
+       to delmin at the edge itself, in every channel deck with 10 ns or
+       30 ns bridge edges.
+     - Not isolated. It stays with every exc edge static and with the
+       demodulator controls static, and it went away only when both the
+       demodulator and the buffer were taken out. Neither a larger
+       decoupling capacitor, Gear integration, a damped trapezoidal rule
+       (xmu), a higher iteration limit, gmin, rshunt, minbreak, split
+       bridges, another cosimulation delay nor stronger demodulator
+       shifters removed it.
+     - Bridge edges stay at 100 ns, which ran a whole 4.2 ms channel at
+       tt. The plain supply ramps and the 0.5 us largest step hold.
