@@ -16,7 +16,8 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
                 +--i--> [amp] <==Cs== es_p, es_n  (inner electrodes)
                 |          |outp,outn
                 +--i--> [buf] <== [demod] <==+
-    clk 128 kHz --> gf_seq (1.2 V) --> ph_p ph_n dum rest (exc), dem blk (demod)
+    es_p, es_n --> [exc] return amplifier holds the sense common mode at 1.0 V
+    clk 128 kHz --> gf_seq (1.2 V) --> ph_p ph_n dum pol rest (exc), dem blk (demod)
     [buf] ==> out_p, out_n --> chip ADC
 ```
 
@@ -91,12 +92,17 @@ demodulator controls never move on a clock edge that moves the bridge.
 
 | Output | High for |
 |---|---|
-| ph_p | c = 1 to 63 |
-| ph_n | c = 65 to 127 |
-| dum | c = 0 and 64, and while idle |
+| ph_p | c = 2 to 63 |
+| ph_n | c = 66 to 127 |
+| dum | c mod 64 = 0 and 1, and while idle |
+| pol | c = 1 to 64 |
 | rest | while idle |
-| dem | c = 2 to 65 |
-| blk | c mod 64 = 63 to 4, and while idle |
+| dem | c = 3 to 66 |
+| blk | c mod 64 = 63 and 0 to 5, and while idle |
+
+The low sides change over at c = 1 and c = 65, in the middle of the dead
+time. pol high closes the low side of ea_n, and pol low (also while idle)
+closes that of ea_p.
 
 ## 4. Run times
 
