@@ -107,11 +107,10 @@ closes that of ea_p.
 ## 4. Run times
 
 One channel transient of 4.2 ms (reset until 200 us, then four periods)
-took 91 s on one core in the offset bench of the last CI run, more than the
-60 s of the plan. The chan bench, with three channels in one transient, took
-5.5 min at tt. The whole `.ci/run` took 37 min (2216 s) on 8 cores, of which the
-sign-off took 36 min. The edc bench, with ten channels in one transient, is
-the longest single run at 22 min.
+took 208 s on one core in the offset bench at tt, with a largest step of
+0.5 us and 100 ns bridge edges, more than three times the 60 s of the plan.
+The chan bench, with three channels in one transient, took 13 min at
+ss_cold. These are single `signoff sim` runs outside CI.
 
 ## 5. Status
 
