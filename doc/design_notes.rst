@@ -149,3 +149,15 @@ circuits. They are recorded because each one shaped the benches.
        shifters removed it.
      - Bridge edges stay at 100 ns, which ran a whole 4.2 ms channel at
        tt. The plain supply ramps and the 0.5 us largest step hold.
+   * - The retloop bench finds no operating point at tt. Gmin and source
+       stepping fail, and the transient operating point stops with a time
+       step too small, with and without a 20 us source ramp.
+     - Not isolated. Supplies given as ramps only move the transient
+       operating point to their values at time zero.
+     - Open. No return-loop margin is measured yet.
+   * - "Timestep too small" in netdc mismatch samples at tt, two of them in
+       the plain supply ramp near 5 us and one at the first pol edge.
+     - The bias start-up kick in the plain ramp, as before the ramps were
+       segmented, and the bridge-edge failure above.
+     - Open. The nominal netdc run is not affected.
+
