@@ -114,10 +114,13 @@ ss_cold. These are single `signoff sim` runs outside CI.
 
 ## 5. Status
 
-The five blocks, the sequencer and every transistor bench are in place. The
-real-number model, the self-checking sequencer bench and its flow, the drawn
-amplifier and three of the four planted faults are not built yet. They and
-every unmet row are listed in `signoff/pending`. The edc target of ten
-mismatch samples (`make edc-mismatch`) has not been run. The design review and
-the design notes record the faults found in the plan and those met while the
-blocks and benches were built.
+The five blocks, the sequencer and every transistor bench are in place. exc
+now holds the sense common mode at vsol with its return amplifier, the
+sequencer drives pol, and the low sides return to ret. The return-loop
+bench (retloop) does not yet find its operating point, so its margins are
+not measured. The real-number model, the self-checking sequencer bench and
+its flow, the drawn amplifier and three of the four planted faults are not
+built yet. They and every unmet row are listed in `signoff/pending`. The edc
+target of ten mismatch samples (`make edc-mismatch`) has not been run. The
+design review and the design notes record the faults found in the plan and
+those met while the blocks and benches were built.
