@@ -77,7 +77,8 @@ a bench is named. The bench figures come from the schematic as well.
    * - exc
      - The dummy overlap was 7 ns, shorter than the 10 ns of the plan.
      - A 0.15 pF delay capacitor gave 3.5 ns on top of the 3 ns latch release.
-     - 0.38 pF in each overlap delay cell.
+     - 0.38 pF in each overlap delay cell. The new overlap has not been
+       measured yet.
    * - gf_seq
      - The channel stopped converging when demodulator and bridge controls
        moved on the same clock edge.
