@@ -16,7 +16,8 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
                 +--i--> [amp] <==Cs== es_p, es_n  (inner electrodes)
                 |          |outp,outn
                 +--i--> [buf] <== [demod] <==+
-    clk 128 kHz --> gf_seq (1.2 V) --> ph_p ph_n dum rest (exc), dem blk (demod)
+    es_p, es_n --> [exc] return amplifier holds the sense common mode at 1.0 V
+    clk 128 kHz --> gf_seq (1.2 V) --> ph_p ph_n dum pol rest (exc), dem blk (demod)
     [buf] ==> out_p, out_n --> chip ADC
 ```
 
@@ -91,28 +92,35 @@ demodulator controls never move on a clock edge that moves the bridge.
 
 | Output | High for |
 |---|---|
-| ph_p | c = 1 to 63 |
-| ph_n | c = 65 to 127 |
-| dum | c = 0 and 64, and while idle |
+| ph_p | c = 2 to 63 |
+| ph_n | c = 66 to 127 |
+| dum | c mod 64 = 0 and 1, and while idle |
+| pol | c = 1 to 64 |
 | rest | while idle |
-| dem | c = 2 to 65 |
-| blk | c mod 64 = 63 to 4, and while idle |
+| dem | c = 3 to 66 |
+| blk | c mod 64 = 63 and 0 to 5, and while idle |
+
+The low sides change over at c = 1 and c = 65, in the middle of the dead
+time. pol high closes the low side of ea_n, and pol low (also while idle)
+closes that of ea_p.
 
 ## 4. Run times
 
 One channel transient of 4.2 ms (reset until 200 us, then four periods)
-took 91 s on one core in the offset bench of the last CI run, more than the
-60 s of the plan. The chan bench, with three channels in one transient, took
-5.5 min at tt. The whole `.ci/run` took 37 min (2216 s) on 8 cores, of which the
-sign-off took 36 min. The edc bench, with ten channels in one transient, is
-the longest single run at 22 min.
+took 208 s on one core in the offset bench at tt, with a largest step of
+0.5 us and 100 ns bridge edges, more than three times the 60 s of the plan.
+The chan bench, with three channels in one transient, took 13 min at
+ss_cold. These are single `signoff sim` runs outside CI.
 
 ## 5. Status
 
-The five blocks, the sequencer and every transistor bench are in place. The
-real-number model, the self-checking sequencer bench and its flow, the drawn
-amplifier and three of the four planted faults are not built yet. They and
-every unmet row are listed in `signoff/pending`. The edc target of ten
-mismatch samples (`make edc-mismatch`) has not been run. The design review and
-the design notes record the faults found in the plan and those met while the
-blocks and benches were built.
+The five blocks, the sequencer and every transistor bench are in place. exc
+now holds the sense common mode at vsol with its return amplifier, the
+sequencer drives pol, and the low sides return to ret. The return-loop
+bench (retloop) does not yet find its operating point, so its margins are
+not measured. The real-number model, the self-checking sequencer bench and
+its flow, the drawn amplifier and three of the four planted faults are not
+built yet. They and every unmet row are listed in `signoff/pending`. The edc
+target of ten mismatch samples (`make edc-mismatch`) has not been run. The
+design review and the design notes record the faults found in the plan and
+those met while the blocks and benches were built.
