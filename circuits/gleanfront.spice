@@ -1,7 +1,9 @@
 * ==============================================================================
 * gleanfront.spice  conductivity channel top level
 * ==============================================================================
-* The five blocks come from their own files, which signoff supplies as cells.
+* amp is included here and not listed as a cell, so that signoff can put the
+* extracted amp_core under it. The other blocks are supplied as cells.
+.include amp.spice
 
 .subckt gleanfront vdd vss vddd vref ph_p ph_n dum pol rest dem blk
 + ea_p ea_n es_p es_n out_p out_n
