@@ -79,6 +79,42 @@ a bench is named. The bench figures come from the schematic as well.
      - A 0.15 pF delay capacitor gave 3.5 ns on top of the 3 ns latch release.
      - 0.38 pF in each overlap delay cell. The new overlap has not been
        measured yet.
+   * - amp
+     - Noise of 23.9 nV/rtHz at ff_hot on the schematic, against the 22.5
+       nV/rtHz that leaves margin for the drawn core.
+     - Flicker noise of the folding sinks, the CMFB sinks and the PMOS load
+       sources.
+     - Folding sinks 420/60 um, CMFB sinks and loads 4/32 um, load sources
+       232/16 um, at the same currents. The noise bench reads 22.04
+       nV/rtHz at ff_hot.
+   * - amp
+     - An isolated 0.5/10 um pseudo-resistor stack drops more than 0.7 V
+       while it sources 1 fA, so the summing nodes' steady bias depends on
+       junction leakage.
+     - The stack's resistance rises steeply at such currents.
+     - Open. A 2/2 um stack would drop 61 mV at 5 fA and still give R Cf of
+       1.04 s at ff_hot. The design is not changed until the leakage at each
+       corner is checked.
+   * - amp_core
+     - Magic's cap_cmim generator clamped the unit at 30 um.
+     - A limit of the kit's Magic generator.
+     - The layout script calls the kit's own cap_cmim_draw procedure for
+       the 63.2 um unit.
+   * - amp_core
+     - The generated input devices shorted their own source and drain
+       straps.
+     - The generator's Metal2 covered every finger.
+     - The devices are generated with viasrc 0, viadrn 0 and viagate 0, and
+       the script draws its own straps.
+   * - amp_core
+     - LVS found four stray gate nets.
+     - A Metal2 strap to the dummy gates stopped short of its via.
+     - Strap extended, so every dummy gate sits on tail.
+   * - amp_core
+     - The extraction left 0.2 pF to 0.3 pF on each summing node to a
+       floating substrate.
+     - The core had no substrate tie.
+     - A substrate tie on vss beside the array.
    * - gf_seq
      - The channel stopped converging when demodulator and bridge controls
        moved on the same clock edge.
@@ -161,4 +197,23 @@ circuits. They are recorded because each one shaped the benches.
      - The bias start-up kick in the plain ramp, as before the ramps were
        segmented, and the bridge-edge failure above.
      - Open. The nominal netdc run is not affected.
-
+   * - The noise bench found the summing nodes at 1.15 V at tt and 1.30 V
+       at ss_cold, against 1.4 V to 1.95 V.
+     - The pseudo-resistor currents are femtoamperes, far below ngspice's
+       current tolerance, so Newton accepts any summing-node voltage. At
+       ss_cold the reset also opened before the outputs had settled.
+     - The bench closes the reset at power-up and opens it through 1 Mohm
+       and 1 nF (about 250 us) within a 6 ms transient operating point, and
+       the noise figure is withheld when the summing nodes or the output
+       common mode are out of range.
+   * - The stability bench found the summing nodes at 0.62 V at tt, and the
+       amplifier's low-frequency loop gain read 128 instead of 1380.
+     - The transient operating point ran with the reset open.
+     - The bench reset is closed for the first 50 us of that transient, and
+       every margin is withheld when an operating-point voltage is out of
+       range.
+   * - Every channel deck stopped with an unknown subcircuit amp.
+     - amp left the list of cells, so that the extracted amp_core can be
+       put under it, while the top level had stopped including the leaf
+       files.
+     - The top level includes amp.spice.
