@@ -21,8 +21,8 @@ proc via {cut lower upper x y size margin} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Staircase from Metal2 up to TopMetal2, each step offset so no two cuts stack.
-proc stack_m2_tm2 {x y} {
+# Staircase from Metal2 up to TopMetal1, each step offset so no two cuts stack.
+proc stack_m2_tm1 {x y} {
     via via2 metal2 metal3 $x $y 0.6 0.2
     rect metal3 $x [expr {$y - 0.5}] [expr {$x + 2.0}] [expr {$y + 0.5}]
     via via3 metal3 metal4 [expr {$x + 2.0}] $y 0.6 0.2
@@ -31,6 +31,10 @@ proc stack_m2_tm2 {x y} {
     rect metal5 [expr {$x + 4.0}] [expr {$y - 1.0}] [expr {$x + 7.0}] [expr {$y + 1.0}]
     via via5 metal5 metal6 [expr {$x + 7.0}] $y 1.0 0.5
     rect metal6 [expr {$x + 7.0}] [expr {$y - 1.5}] [expr {$x + 11.0}] [expr {$y + 1.5}]
+}
+
+proc stack_m2_tm2 {x y} {
+    stack_m2_tm1 $x $y
     via via6 metal6 metal7 [expr {$x + 11.0}] $y 2.0 0.5
 }
 
@@ -358,16 +362,6 @@ rect metal5 [expr {$tv1_x + 7.5}] [expr {$tap_y - 1.0}] [expr {$tv1_x + 9.5}] [e
 # ------------------------------------------------------------------------------
 # Pair to array
 # ------------------------------------------------------------------------------
-proc stack_m2_tm1 {x y} {
-    via via2 metal2 metal3 $x $y 0.6 0.2
-    rect metal3 $x [expr {$y - 0.5}] [expr {$x + 2.0}] [expr {$y + 0.5}]
-    via via3 metal3 metal4 [expr {$x + 2.0}] $y 0.6 0.2
-    rect metal4 [expr {$x + 2.0}] [expr {$y - 0.5}] [expr {$x + 4.0}] [expr {$y + 0.5}]
-    via via4 metal4 metal5 [expr {$x + 4.0}] $y 0.6 0.2
-    rect metal5 [expr {$x + 4.0}] [expr {$y - 1.0}] [expr {$x + 7.0}] [expr {$y + 1.0}]
-    via via5 metal5 metal6 [expr {$x + 7.0}] $y 1.0 0.5
-    rect metal6 [expr {$x + 7.0}] [expr {$y - 1.5}] [expr {$x + 11.0}] [expr {$y + 1.5}]
-}
 
 set gate_y   [expr {$collector + 5.0}]
 set left_x   [expr {-$half_w / 2 - 20.0}]
