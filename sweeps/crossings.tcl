@@ -61,6 +61,8 @@ set stretch [stretch_rows $limits]
 # ------------------------------------------------------------------------------
 # Runs, two at a time
 # ------------------------------------------------------------------------------
+# Each run is nominal. Without --samples 0 signoff would run every mismatch
+# sample of the rows that carry samples, eight at once.
 set queue {}
 foreach corner $corners {
     foreach bench $benches {
@@ -77,7 +79,7 @@ proc start_next {} {
         lassign $job corner bench
         set folder [file join $output $corner $bench]
         file delete -force $folder
-        set arguments [list signoff sim $config $bench --corner $corner --out $folder]
+        set arguments [list signoff sim $config $bench --corner $corner --samples 0 --out $folder]
         set pipe [open |[concat $arguments [list 2>@1]] r]
         fconfigure $pipe -blocking 0 -buffering line
         dict set ::results $job [dict create command [join $arguments] folder $folder \
