@@ -34,9 +34,13 @@ XM11   ib_buf nbias  vss    vss  sg13_hv_nmos w=4u l=8u ng=1 as=2.4p ad=2.4p ps=
 * start-up
 * The weak pull-up holds the kick device on until nbias carries current, and
 * costs its own current in operation because XM13 then sinks it.
+* Without XC1 the start node carries only junctions. In some mismatch samples
+* it went 0.3 V below ground early in the supply ramp, and the run stopped with
+* a time step too small when the kick came at vdd near 1.3 V.
 XM12   start  vss    vdd    vdd  sg13_hv_pmos w=0.5u l=100u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u $ weak pull-up, sub-uA
 XM13   start  nbias  vss    vss  sg13_hv_nmos w=4u l=8u ng=1 as=2.4p ad=2.4p ps=9.2u  pd=9.2u  $ outsinks pull-up once running
-XM14   pbias  start  vss    vss  sg13_hv_nmos w=1u l=1u ng=1 as=0.6p ad=0.6p ps=3.2u  pd=3.2u  $ kick into pbias
+XM14   pbias  start  vss    vss  sg13_hv_nmos w=1u l=4u ng=1 as=0.6p ad=0.6p ps=3.2u  pd=3.2u  $ kick into pbias, long to bound its current
+XC1    start  vss    cap_cmim w=8u l=8u                                                           $ 96 fF, slows the kick
 
 * wire load
 Cw_ib_exc  ib_exc vss 50f

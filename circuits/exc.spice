@@ -176,12 +176,16 @@ Xreturn vdd vss pmirror ib_exc es_p es_n vsol ret exc_return
 * ------------------------------------------------------------------------------
 * H-bridge and dummy path
 * ------------------------------------------------------------------------------
+* While both low sides are open the sink alone pulls ret. With its 30 fF wire
+* load alone, ret fell to ground within a few ns of a pol edge and the
+* closing low side slammed it back, so XC5 holds it through the break delay.
 XM10   src      gate_hp ea_p     vss      sg13_hv_nmos w=40u l=0.45u ng=4 as=24p   ad=24p   ps=81.2u pd=81.2u $ 120 ohm with source at 1.5 V
 XM11   src      gate_hn ea_n     vss      sg13_hv_nmos w=40u l=0.45u ng=4 as=24p   ad=24p   ps=81.2u pd=81.2u $ matches XM10
 XM12   ea_p     gate_lp ret      vss      sg13_hv_nmos w=20u l=0.45u ng=2 as=12p   ad=12p   ps=41.2u pd=41.2u $ 85 ohm, source at ret
 XM13   ea_n     gate_ln ret      vss      sg13_hv_nmos w=20u l=0.45u ng=2 as=12p   ad=12p   ps=41.2u pd=41.2u $ matches XM12
 XM14   src      gate_dum dummy   vss      sg13_hv_nmos w=40u l=0.45u ng=4 as=24p   ad=24p   ps=81.2u pd=81.2u $ as XM10, same gate load and drop
 XR2    dummy    ret     vss      rppd w=1u l=155u b=0                                                        $ 40 kohm, near the driven cell
+XC5    ret      vss     cap_cmim w=26u l=26u                                                                 $ 1 pF, holds ret in break before make
 
 * ------------------------------------------------------------------------------
 * Control
