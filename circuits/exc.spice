@@ -176,9 +176,9 @@ Xreturn vdd vss pmirror ib_exc es_p es_n vsol ret exc_return
 * ------------------------------------------------------------------------------
 * H-bridge and dummy path
 * ------------------------------------------------------------------------------
-* While both low sides are open the sink alone pulls ret. With its 30 fF wire
-* load alone, ret fell to ground within a few ns of a pol edge and the
-* closing low side slammed it back, so XC5 holds it through the break delay.
+* While both low sides are open only the sink and the dummy path act on ret,
+* and a difference of 1 uA between them moves its 30 fF wire load by 33 mV
+* a nanosecond. XC5 holds ret through the break delay.
 XM10   src      gate_hp ea_p     vss      sg13_hv_nmos w=40u l=0.45u ng=4 as=24p   ad=24p   ps=81.2u pd=81.2u $ 120 ohm with source at 1.5 V
 XM11   src      gate_hn ea_n     vss      sg13_hv_nmos w=40u l=0.45u ng=4 as=24p   ad=24p   ps=81.2u pd=81.2u $ matches XM10
 XM12   ea_p     gate_lp ret      vss      sg13_hv_nmos w=20u l=0.45u ng=2 as=12p   ad=12p   ps=41.2u pd=41.2u $ 85 ohm, source at ret
