@@ -38,6 +38,14 @@ a bench is named. The bench figures come from the schematic as well.
        the summing node conducts and discharges Cf.
      - NMOS reset switches in the substrate. Their junctions stay reverse
        biased at any swing, and the startup bench now reads 0.3 mV.
+   * - bias
+     - netdc mismatch samples 2, 5 and 6 at tt stopped with a time step too
+       small near 5 us in the plain supply ramp.
+     - The start node of the start-up had only junctions on it. In sample 6
+       it sat 0.3 V below ground early in the ramp, then rose to 0.3 V
+       within 0.4 us, and the run stopped there at vdd = 1.33 V.
+     - A 96 fF MIM capacitor on the start node and a 4 um kick device.
+       Samples 1, 2 and 6 then passed the ramp.
    * - buf
      - Both followers railed at vdd.
      - The input gates were swapped, which made the loops positive.
@@ -51,6 +59,13 @@ a bench is named. The bench figures come from the schematic as well.
        and drew 7.4 uA at ff_hot.
      - The cross-coupled pull-ups had nothing holding the low side.
      - Weak NMOS keepers make the latch fully static.
+   * - exc
+     - netdc mismatch sample 1 at tt stopped with a time step too small at
+       the first pol edge (217 us).
+     - Not isolated. While both low sides are open, only the sink and the
+       dummy path act on ret, which had a 30 fF wire load.
+     - A 1 pF MIM capacitor on ret, together with the bias fix. Sample 1 then
+       ran to the end. Which of the two fixes carried it was not separated.
    * - exc
      - The two half periods carried unequal charge in the first block test.
      - The inner electrodes of the test cell were tied to ground and
@@ -158,7 +173,7 @@ circuits. They are recorded because each one shaped the benches.
      - Open. No return-loop margin is measured yet.
    * - "Timestep too small" in netdc mismatch samples at tt, two of them in
        the plain supply ramp near 5 us and one at the first pol edge.
-     - The bias start-up kick in the plain ramp, as before the ramps were
-       segmented, and the bridge-edge failure above.
-     - Open. The nominal netdc run is not affected.
+     - The bias start node and ret in exc (see section 1).
+     - Capacitors on both nodes. The failed samples were rerun from their
+       own decks, and the full mismatch run has not been repeated.
 
