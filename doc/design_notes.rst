@@ -44,8 +44,8 @@ a bench is named. The bench figures come from the schematic as well.
      - The start node of the start-up had only junctions on it. In sample 6
        it sat 0.3 V below ground early in the ramp, then rose to 0.3 V
        within 0.4 us, and the run stopped there at vdd = 1.33 V.
-     - A 96 fF MIM capacitor on the start node and a 4 um kick device.
-       Samples 1, 2 and 6 then passed the ramp.
+     - A 96 fF MIM capacitor on the start node and a kick device 4 um
+       long. Samples 1, 2, 5 and 6 then passed the ramp.
    * - buf
      - Both followers railed at vdd.
      - The input gates were swapped, which made the loops positive.
@@ -66,6 +66,13 @@ a bench is named. The bench figures come from the schematic as well.
        dummy path act on ret, which had a 30 fF wire load.
      - A 1 pF MIM capacitor on ret, together with the bias fix. Sample 1 then
        ran to the end. Which of the two fixes carried it was not separated.
+   * - exc
+     - With both fixes, netdc sample 5 at tt stopped with a time step too
+       small at 28.5 us, at the out_b node of the ph_p shifter.
+     - Not isolated. vddd is near 0.9 V there, where the shifters and the
+       core supply sense flip on the vddd ramp, and every channel deck takes
+       steps of about 50 ps between 27 us and 29 us.
+     - Open.
    * - exc
      - The two half periods carried unequal charge in the first block test.
      - The inner electrodes of the test cell were tied to ground and
