@@ -69,9 +69,12 @@ a bench is named. The bench figures come from the schematic as well.
    * - exc
      - With both fixes, netdc sample 5 at tt stopped with a time step too
        small at 28.5 us, at the out_b node of the ph_p shifter.
-     - Not isolated. vddd is near 0.9 V there, where the shifters and the
-       core supply sense flip on the vddd ramp, and every channel deck takes
-       steps of about 50 ps between 27 us and 29 us.
+     - The ph_p shifter of that channel came up in the wrong state and was
+       still flipping at vddd = 0.83 V to 0.90 V, when the core supply sense
+       flipped as well, so the two latches raced. Its input rose to 0.07 V
+       on the pull-up current through the 2 kohm routing of the bench, which
+       ate into the margin between the two. Every channel deck takes steps
+       of about 50 ps between 27 us and 29 us.
      - Open.
    * - exc
      - The two half periods carried unequal charge in the first block test.
