@@ -45,7 +45,8 @@ a bench is named. The bench figures come from the schematic as well.
        it sat 0.3 V below ground early in the ramp, then rose to 0.3 V
        within 0.4 us, and the run stopped there at vdd = 1.33 V.
      - A 96 fF MIM capacitor on the start node and a kick device 4 um
-       long. Samples 1, 2, 5 and 6 then passed the ramp.
+       long. Samples 1, 2, 5 and 6 then passed the ramp, and 1, 2 and 6 ran
+       to the end (2.44 nA, 4.14 nA and 2.65 nA).
    * - buf
      - Both followers railed at vdd.
      - The input gates were swapped, which made the loops positive.
