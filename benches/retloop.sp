@@ -1,5 +1,6 @@
 gleanfront return loop gain with the amplifier reset closed and open
 
+.include ../circuits/amp.spice
 .include cell.spice
 
 * ------------------------------------------------------------------------------
@@ -17,13 +18,23 @@ Rref    vref_in  vref    10k
 Vlow    low      0       0
 Vhigh   high     0       {vddd}
 
+* Reset released after the loop has settled
+* The transient operating point holds every source at its DC value, so the
+* tracking reset is released by this RC on rest instead. rest starts at vddd,
+* which closes rst_amp and ties each summing node to its output while ret
+* settles, and crosses the shifter threshold near 70 us. By the end of the
+* 500 us run it is a few mV, and at DC it is grounded.
+Vrel    release  0       0
+Rrel    release  rest_rel 1Meg
+Crel    vddd     rest_rel 80p
+
 .param vac=1
 .param iac=0
 
 * ------------------------------------------------------------------------------
 * One loop
 * ------------------------------------------------------------------------------
-.subckt gf_return_loop vdd vddd vref pol rest x_p x_n y_p y_n ret
+.subckt gf_return_loop vdd vddd vref pol rest x_p x_n y_p y_n
 + rseg=417 rin=417
 Xbias   vdd 0 vref ib_exc ib_amp ib_buf                                      bias
 Xexc    vdd 0 vddd vref ib_exc low low high pol rest y_p y_n ea_p ea_n rst_amp exc
@@ -40,18 +51,22 @@ Cw_outp outp 0 30f
 Cw_outn outn 0 30f
 .ends gf_return_loop
 
-X417_track  vdd vddd vref high low  x417t_p x417t_n y417t_p y417t_n ret_417_track gf_return_loop rseg=417   rin=417
-X417_rest   vdd vddd vref low  high x417r_p x417r_n y417r_p y417r_n ret_417_rest  gf_return_loop rseg=417   rin=417
-X21k_track  vdd vddd vref high low  x21kt_p x21kt_n y21kt_p y21kt_n ret_21k_track gf_return_loop rseg=21300 rin=21300
-X21k_rest   vdd vddd vref low  high x21kr_p x21kr_n y21kr_p y21kr_n ret_21k_rest  gf_return_loop rseg=21300 rin=21300
+X417_track  vdd vddd vref high rest_rel x417t_p x417t_n y417t_p y417t_n gf_return_loop rseg=417   rin=417
+X417_rest   vdd vddd vref low  high x417r_p x417r_n y417r_p y417r_n gf_return_loop rseg=417   rin=417
+X21k_track  vdd vddd vref high rest_rel x21kt_p x21kt_n y21kt_p y21kt_n gf_return_loop rseg=21300 rin=21300
+X21k_rest   vdd vddd vref low  high x21kr_p x21kr_n y21kr_p y21kr_n gf_return_loop rseg=21300 rin=21300
 
 .control
-* The pseudo-resistors leave the plain operating point ill-conditioned, so
-* it is found by 300 us of transient. The operating point is printed first,
-* because a failed one silently becomes a transient one.
-optran 1 1 1 1u 300u 20u
+set num_threads=1
+option method=gear
+
+* Operating point
+* Plain, gmin and source stepping all fail on the pseudo-resistors, so they
+* are skipped and the point is found by 500 us of transient. It is printed
+* first, because a failed one silently becomes a transient one.
+optran 0 0 0 1u 500u 0
 op
-print v(x417_track.xexc.ret) v(x417_rest.xexc.ret) v(x21k_track.xexc.ret) v(x21k_rest.xexc.ret)
+let rest_rel_v      = v(rest_rel)
 let ret_417_track_v = v(x417_track.xexc.ret)
 let ret_417_rest_v  = v(x417_rest.xexc.ret)
 let ret_21k_track_v = v(x21k_track.xexc.ret)
@@ -67,8 +82,9 @@ let sum_21k_track_v = (v(x21k_track.xamp.inp) + v(x21k_track.xamp.inn)) / 2
 let sum_21k_rest_v  = (v(x21k_rest.xamp.inp) + v(x21k_rest.xamp.inn)) / 2
 print ret_417_track_v ret_417_rest_v ret_21k_track_v ret_21k_rest_v
 print sol_417_track_v sol_417_rest_v sol_21k_track_v sol_21k_rest_v vsol_v
-print sum_417_track_v sum_417_rest_v sum_21k_track_v sum_21k_rest_v
+print sum_417_track_v sum_417_rest_v sum_21k_track_v sum_21k_rest_v rest_rel_v
 
+* Voltage and current injection
 ac dec 20 1 1G
 wrdata ret_417_track_v.dat v(x417t_p) v(y417t_p)
 wrdata ret_417_rest_v.dat  v(x417r_p) v(y417r_p)
