@@ -151,7 +151,8 @@ proc bench_noise {folder} {
 
 # Return loop at 417 ohm and 21.3 kohm, reset open and closed. The operating
 # point is checked first, because a failed one becomes a transient one and
-# its margins would still print.
+# its margins would still print. The summing nodes must sit in the amplifier's
+# input range, which they miss when the reset opens before ret has settled.
 proc bench_retloop {folder} {
     set values [figures::read_measures [file join $folder run.log]]
     set vsol [lindex [figures::need $values vsol_v] 0]
@@ -160,7 +161,7 @@ proc bench_retloop {folder} {
         lassign [figures::need $values ret_${case}_v sol_${case}_v sum_${case}_v] ret solution summing
         figures::within ret_${case}_v $ret 0.3 1.5
         figures::within sol_${case}_v $solution [expr {$vsol - 0.05}] [expr {$vsol + 0.05}]
-        figures::within sum_${case}_v $summing 1.2 2.1
+        figures::within sum_${case}_v $summing $figures::sum_low_v $figures::sum_high_v
     }
     foreach case {417_track 417_rest 21k_track 21k_rest} {
         lassign [figures::probe_loop_gain [file join $folder ret_${case}_v.dat] \

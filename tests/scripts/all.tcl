@@ -235,6 +235,20 @@ test retloop-bad-point {a solution far from vsol stops the script} -body {
     post retloop $folder
 } -returnCodes error -match glob -result {*sol_21k_rest_v*outside*}
 
+test retloop-early-release {summing nodes left below the input range stop the script} -body {
+    set folder [file join $root build tests retloop_low_sum]
+    write_return_loops $folder
+    file copy -force [file join $cases retloop_low_sum run.log] $folder
+    post retloop $folder
+} -returnCodes error -match glob -result {*sum_417_track_v*outside*}
+
+test retloop-no-point {a log without the operating point stops the script} -body {
+    set folder [file join $root build tests retloop_no_point]
+    write_return_loops $folder
+    file copy -force [file join $cases failed run.log] $folder
+    post retloop $folder
+} -returnCodes error -match glob -result {*failed measure*}
+
 test retloop-missing {a missing probe file stops the script} -body {
     set folder [file join $root build tests retloop_missing]
     write_return_loops $folder
