@@ -11,19 +11,23 @@ gleanfront return loop gain with the amplifier reset closed and open
 * the excitation as DC. Rest is the idle state (ea_p low side, reset closed).
 * The loop is broken at the return amplifier's inputs, x (cell and amplifier
 * side) to y (exc side), and driven in common mode.
-*
-* Each supply ramps from zero in the transient that finds the operating
-* point, because a start at full value stops that transient at its first
-* point. The DC values, which the AC runs see, are the corner's. The tracking
-* reset is closed until ret has settled, so each summing node starts at its
-* output, and open at DC.
-Vvdd    vdd      0       dc {vdd}  pwl(0 0 20u {vdd})
-Vvddd   vddd     0       dc {vddd} pwl(0 0 20u {vddd})
-Vref    vref_in  0       dc 1.2    pwl(0 0 20u 1.2)
+Vvdd    vdd      0       {vdd}
+Vvddd   vddd     0       {vddd}
+Vref    vref_in  0       1.2
 Rref    vref_in  vref    10k
 Vlow    low      0       0
-Vhigh   high     0       dc {vddd} pwl(0 0 20u {vddd})
-Vrel    rest_rel 0       dc 0      pwl(0 0 20u {vddd} 120u {vddd} 120.1u 0)
+Vhigh   high     0       {vddd}
+
+* Reset released after the loop has settled
+* The transient operating point holds every time function at its value at
+* time zero and only ramps the DC values, so the tracking reset is released
+* by this RC on rest. rest follows vddd up to about 0.9 V during the 50 us
+* ramp, which closes rst_amp and ties each summing node to its output while
+* ret settles, crosses the shifter threshold near 100 us, and is below 0.1 V
+* at the end of the 300 us run. At DC it is grounded.
+Vrel    release  0       0
+Rrel    release  rest_rel 1Meg
+Crel    vddd     rest_rel 80p
 
 .param vac=1
 .param iac=0
@@ -39,7 +43,7 @@ Xamp    vdd 0 ib_amp rst_amp x_p x_n outp outn                               amp
 Xcell   ea_p ea_n x_p x_n 0 gf_cell rseg={rseg} rin={rin}
 Xload   ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 Vlow    low  0 0
-Vhigh   high 0 dc {vddd} pwl(0 0 20u {vddd})
+Vhigh   high 0 {vddd}
 Vinj_p  y_p  x_p dc 0 ac {vac}
 Vinj_n  y_n  x_n dc 0 ac {vac}
 Iinj_p  0    x_p dc 0 ac {iac}
@@ -58,10 +62,11 @@ set num_threads=1
 option method=gear
 
 * Operating point
-* Plain, gmin and source stepping all fail on the pseudo-resistors, so they
-* are skipped and the point is found by 250 us of transient. It is printed
-* first, because a failed one silently becomes a transient one.
-optran 0 0 0 0.5u 250u 0
+* Plain, gmin and source stepping fail on the pseudo-resistors, so the point
+* is found by 300 us of transient with the supplies ramped over 50 us. A step
+* of 1 us or a start at full supply stops it with a time step too small. The
+* point is printed first, because a failed one silently becomes a transient one.
+optran 0 0 0 0.1u 300u 50u
 op
 let rest_rel_v      = v(rest_rel)
 let ret_417_track_v = v(x417_track.xexc.ret)
