@@ -212,12 +212,20 @@ circuits. They are recorded because each one shaped the benches.
        shifters removed it.
      - Bridge edges stay at 100 ns, which ran a whole 4.2 ms channel at
        tt. The plain supply ramps and the 0.5 us largest step hold.
-   * - The retloop bench finds no operating point at tt. Gmin and source
-       stepping fail, and the transient operating point stops with a time
-       step too small, with and without a 20 us source ramp.
-     - Not isolated. Supplies given as ramps only move the transient
-       operating point to their values at time zero.
-     - Open. No return-loop margin is measured yet.
+   * - The retloop bench finds no operating point at tt. The first deck
+       stopped at once on an undefined amp, and its transient operating
+       point stopped with a time step too small.
+     - amp was not included after it left the list of cells. With the
+       trapezoidal rule and 1 us steps the supply ramp fails, a uic start at
+       full supply fails at its first point, and a transient operating point
+       holds every time function at its time-zero value, so PWL supplies
+       give an all-zero state. A reset released before ret settles (about
+       150 us) leaves the summing nodes at 1.14 V to 1.31 V.
+     - The bench includes amp, uses plain DC supplies, gear steps of at most
+       0.1 us, and releases the tracking reset through a bench RC on rest.
+       One loop then reached ret 1.004 V and the solution 1.004 V at tt, but
+       the four loops of the bench had not finished after 14 min. Open, so
+       no return-loop margin is measured.
    * - "Timestep too small" in netdc mismatch samples at tt, two of them in
        the plain supply ramp near 5 us and one at the first pol edge.
      - The bias start node and ret in exc (see section 1).
