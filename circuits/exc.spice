@@ -15,6 +15,11 @@ XM1    out    a       vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.6p  ad=0
 XM2    out    b       vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ parallel, minimum
 XM3    upper  a       vdd    vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ series pair, doubled
 XM4    out    b       upper  vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ series pair, doubled
+
+* wire load
+* The node between the series pull-ups floats while both are off. Without
+* its wire load ngspice loses it while vddd ramps and the latches turn.
+Cw_upper    upper    vss 10f
 .ends exc_nor2
 
 * Switch gate drivers. The NOR and NAND pull-ups and pull-downs are sized
@@ -24,6 +29,9 @@ XM1    out    a       vss    vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=2.4p  ad=2
 XM2    out    b       vss    vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ few ns into switch gate
 XM3    upper  a       vdd    vdd  sg13_hv_pmos w=16u  l=0.45u ng=2 as=4.8p  ad=8.0p  ps=20.8u pd=33.2u $ series pair, doubled
 XM4    out    b       upper  vdd  sg13_hv_pmos w=16u  l=0.45u ng=2 as=8.0p  ad=4.8p  ps=33.2u pd=20.8u $ series pair, doubled
+
+* wire load
+Cw_upper    upper    vss 20f
 .ends exc_drive_nor
 
 .subckt exc_drive_nand vdd vss a b out

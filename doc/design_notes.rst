@@ -141,6 +141,16 @@ a bench is named. The bench figures come from the schematic as well.
        floating substrate.
      - The core had no substrate tie.
      - A substrate tie on vss beside the array.
+   * - exc
+     - chan at tt stopped with a time step too small at 28.6 us, while vddd
+       ramps and the shifters and the core supply sense turn, at the node
+       between the series pull-ups of the high-side driver.
+     - That node floats with only junction capacitance while both pull-ups
+       are off. The capacitors added on the bias start node and on ret had
+       moved the step history onto it.
+     - 10 fF and 20 fF wire loads on the series nodes of the NOR gates and
+       drivers. The same deck then ran past the ramp. A 100 us vddd ramp
+       instead still stopped, at 97 us.
    * - gf_seq
      - The channel stopped converging when demodulator and bridge controls
        moved on the same clock edge.
