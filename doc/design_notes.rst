@@ -261,3 +261,16 @@ circuits. They are recorded because each one shaped the benches.
        put under it, while the top level had stopped including the leaf
        files.
      - The top level includes amp.spice.
+   * - "Timestep too small" while the supplies ramp, in the CI run after
+       the wire loads above: edc at tt at 4.2 us (vdd near 1 V, vddd off)
+       at the output of one channel's rest shifter (rst_b), and edc at
+       ss_cold at 29.9 us in the vddd ramp.
+     - The latches of the level shifters, the core supply sense and the bias
+       start-up turn regeneratively during the ramps, and each capacitor
+       added so far has only moved ngspice's step history onto another
+       latch node. The cause is not mended.
+     - Open. electrode_dc, met at every corner in the first landing, is
+       therefore not measured and fails CI. The next step is to make each
+       latch turn at a supply where it is well defined (a power-on reset
+       that holds the shifters until vdd and vddd are up), rather than to
+       add capacitance node by node.

@@ -23,7 +23,11 @@ set collect   0
 # ------------------------------------------------------------------------------
 set command_line {tclsh sweeps/crossings.tcl}
 foreach argument $argv {
-    append command_line [expr {[regexp {\s} $argument] ? " \"$argument\"" : " $argument"}]
+    if {[regexp {\s} $argument]} {
+        append command_line " \"$argument\""
+    } else {
+        append command_line " $argument"
+    }
 }
 foreach {option value} $argv {
     switch -- $option {
