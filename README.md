@@ -23,15 +23,46 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 
 ## 1. Results
 
-The following table gives the figures of the clean-clone run of `.ci/run`
-named in section 4, with the bench that printed each. Every figure comes from
-transistors: the amplifier core (input pair and capacitor array) is simulated
-from its extracted layout (capacitance only) and every other block from its
-schematic, with junction areas and estimated wire loads. None comes from a
-model. A row marked pending is unmet or not measured and stands in
+The following table gives the figures measured on the present channel. Every
+figure comes from transistors. The amplifier core (input pair and capacitor
+array) is simulated from its extracted layout (capacitance only) wherever the
+run column names the clean-clone CI run, and every other block from its
+schematic with junction areas and estimated wire loads. None comes from a
+model. "CI" is the clean-clone `.ci/run` of section 4, which had not finished
+when this table was written, so only the runs it had finished are quoted from
+it. "sim" is a single `signoff sim` run of that bench on the schematic
+amplifier, made while the blocks were designed, before the last mends of exc
+and bias listed in the design notes. A row marked pending stands in
 `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Figure | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|
+| noise_extracted | noise.vn_nv | 19.27 nV/rtHz | 17.55 nV/rtHz | 22.27 nV/rtHz | at most 25 nV/rtHz | CI, amp_core, extracted core |
+| full_scale | chan.fs_v | 1.7264 V | | | 1.53 V to 1.87 V, tt | sim |
+| transimpedance | chan.tz_norm | 1.0131 | 1.1244 | 0.9182 | 0.85 to 1.15 | sim |
+| linearity | chan.lin_pct | 0.0011 % FS | 0.0012 % FS | 0.0011 % FS | at most 0.1 % FS | sim |
+| supply_current | chan.idd_ua | 100.5 uA | | | at most 120 uA, tt | sim |
+| exc_source_node | chan.src_max_v | 1.55 V | 1.55 V | 1.55 V | at most 2 V | sim |
+| driven_terminal | chan.drv_max_v | 1.41 V | 1.44 V | 1.38 V | at most 1.9 V | sim |
+| dummy_node | chan.dum_max_v | 1.55 V | 1.54 V | 1.55 V | at most 1.85 V | sim |
+| electrode_dc | edc.shift_pct | not measured | not measured | not measured | at most 0.05 % FS | CI: stops at 4.2 us, 29.9 us and 217 us |
+| net_dc_current (pending) | netdc.idc_na | 2.15 nA | 4.54 nA | 3.00 nA | at most 10 nA, 10 samples | sim, nominal only |
+| noise | noise.vn_nv | 19.09 nV/rtHz | 17.39 nV/rtHz | 22.04 nV/rtHz | at most 25 nV/rtHz | sim |
+| amplifier_phase_margin | stab.amp_pm_deg | 84.0 deg | 84.9 deg | 85.4 deg | at least 45 deg | sim |
+| cmfb_phase_margin | stab.cmfb_pm_deg | 79.2 deg | 80.9 deg | 78.3 deg | at least 45 deg | sim |
+| bias_phase_margin | stab.vtoi_pm_deg | 75.5 deg | 76.7 deg | 74.2 deg | at least 45 deg | sim |
+| buffer_phase_margin | stab.buf_pm_deg | 63.3 deg | 65.6 deg | 59.3 deg | at least 45 deg | sim |
+| return_loop rows (pending) | retloop.ret_pm_*_deg | not measured | not measured | not measured | at least 45 deg | no operating point |
+| startup | startup.settle_us | 0 us | | | at most 200 us | sim |
+| startup_amplifier | startup.amp_dc_mv | 0.71 mV | | | at most 100 mV | sim |
+
+The offset row (30 mismatch samples at tt) and the ss_cold and ff_hot
+start-up figures have not been measured on the present channel. In the CI
+run, edc stopped with a time step too small at every corner (in the vdd ramp
+at tt, in the vddd ramp at ss_cold, at the first pol edge at ff_hot), and
+netdc sample 3 at tt stopped in the vddd ramp, so electrode_dc, which the
+first landing met, fails CI until these stops are mended (design notes,
+section 2).
 
 The noise figures are `.noise` estimates of the amplifier in its tracking
 phase, loaded by the demodulator and buffer, because ngspice has no periodic
@@ -81,6 +112,15 @@ shortest bench, chan and noise at the four crossings of the specification's
 ranges and writes `doc/runs/crossings.txt`. `make edc-mismatch` runs edc at
 tt with ten mismatch samples and writes `doc/runs/edc_mismatch.txt`.
 
+The crossing record in `doc/runs/crossings.txt` was made on the circuits
+before the last capacitor and wire-load mends of exc and bias, and is not
+complete. At ss_hot_high the start-up bench stopped with a time step too
+small in the vdd ramp, and chan reached its time limit there and at
+ff_hot_low while running at low priority beside CI. The stability run at
+ss_cold_passives was stopped unfinished, and eight runs at ss_cold_passives
+and ff_hot_passives were not made. stab, noise, offset and startup passed at
+the runs that finished. `make edc-mismatch` has not been run.
+
 ## 3. Timing
 
 The sequencer counts c = 0 to 127 at 128 kHz, so one excitation period is
@@ -103,11 +143,15 @@ closes that of ea_p.
 
 ## 4. Run times
 
-One channel transient of 4.2 ms (reset until 200 us, then four periods)
-took 208 s on one core in the offset bench at tt, with a largest step of
-0.5 us and 100 ns bridge edges, more than three times the 60 s of the plan.
-The chan bench, with three channels in one transient, took 13 min at
-ss_cold. These are single `signoff sim` runs outside CI.
+One single-channel transient of 4.2 ms (reset until 200 us, then four
+periods) took 200 s to 260 s on one core with a largest step of 0.5 us and
+100 ns bridge edges, against the 60 s of the plan. Most of it is spent in the
+few ticks around each bridge edge. A largest step of 1 us stops at the
+pol edge at 717 us. The clean-clone `.ci/run` on 8 cores (started
+2026-12-23 01:32 UTC) took more than the 25 min during which it was watched,
+and with about 700 core-minutes of transients it is expected near 90 min,
+over the 30 min aim, because of these run times. The two configurations
+run side by side.
 
 ## 5. Status
 
@@ -117,7 +161,9 @@ extracted netlist in every channel bench. exc holds the sense common mode at
 vsol with its return amplifier, the sequencer drives pol, and the low sides
 and the dummy load return to ret. The return-loop bench (retloop) does not
 yet reach its operating point within its time limit, so the return loop's
-margins are not measured. The real-number model, the self-checking sequencer
+margins are not measured. The channel transients stop with a time step too
+small in some runs while the supplies ramp or at a pol edge, so CI is not
+green. The real-number model, the self-checking sequencer
 bench and its flow, and two of the four planted faults are not built yet.
 They, the 100 ns bench edges, the edc mismatch target and every unmet row are
 listed in `signoff/pending`. The design review and the design notes record
