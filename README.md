@@ -38,13 +38,13 @@ and bias listed in the design notes. A row marked pending stands in
 | Row | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
 | noise_extracted | noise.vn_nv | 19.27 nV/rtHz | 17.55 nV/rtHz | 22.27 nV/rtHz | at most 25 nV/rtHz | CI, amp_core, extracted core |
-| full_scale | chan.fs_v | 1.7264 V | | | 1.53 V to 1.87 V, tt | sim |
-| transimpedance | chan.tz_norm | 1.0131 | 1.1244 | 0.9182 | 0.85 to 1.15 | sim |
-| linearity | chan.lin_pct | 0.0011 % FS | 0.0012 % FS | 0.0011 % FS | at most 0.1 % FS | sim |
-| supply_current | chan.idd_ua | 100.5 uA | | | at most 120 uA, tt | sim |
-| exc_source_node | chan.src_max_v | 1.55 V | 1.55 V | 1.55 V | at most 2 V | sim |
-| driven_terminal | chan.drv_max_v | 1.41 V | 1.44 V | 1.38 V | at most 1.9 V | sim |
-| dummy_node | chan.dum_max_v | 1.55 V | 1.54 V | 1.55 V | at most 1.85 V | sim |
+| full_scale | chan.fs_v | 1.7253 V | | | 1.53 V to 1.87 V, tt | CI, extracted core |
+| transimpedance | chan.tz_norm | 1.0125 | 1.1237 | 0.9175 | 0.85 to 1.15 | CI, extracted core |
+| linearity | chan.lin_pct | 0.0014 % FS | 0.0022 % FS | 0.0014 % FS | at most 0.1 % FS | CI, extracted core |
+| supply_current | chan.idd_ua | 100.3 uA | | | at most 120 uA, tt | CI, extracted core |
+| exc_source_node | chan.src_max_v | 1.552 V | 1.550 V | 1.553 V | at most 2 V | CI, extracted core |
+| driven_terminal | chan.drv_max_v | 1.407 V | 1.440 V | 1.381 V | at most 1.9 V | CI, extracted core |
+| dummy_node | chan.dum_max_v | 1.547 V | 1.543 V | 1.549 V | at most 1.85 V | CI, extracted core |
 | electrode_dc | edc.shift_pct | not measured | not measured | not measured | at most 0.05 % FS | CI: stops at 4.2 us, 29.9 us and 217 us |
 | net_dc_current (pending) | netdc.idc_na | 2.15 nA | 4.54 nA | 3.00 nA | at most 10 nA, 10 samples | sim, nominal only |
 | noise | noise.vn_nv | 19.09 nV/rtHz | 17.39 nV/rtHz | 22.04 nV/rtHz | at most 25 nV/rtHz | sim |
@@ -148,7 +148,8 @@ periods) took 200 s to 260 s on one core with a largest step of 0.5 us and
 100 ns bridge edges, against the 60 s of the plan. Most of it is spent in the
 few ticks around each bridge edge. A largest step of 1 us stops at the
 pol edge at 717 us. The clean-clone `.ci/run` on 8 cores (started
-2026-12-23 01:32 UTC) took more than the 25 min during which it was watched,
+2026-12-23 01:32 UTC) took more than the 35 min during which it was watched (chan took about
+30 min a corner there, a netdc sample more than 35 min),
 and with about 700 core-minutes of transients it is expected near 90 min,
 over the 30 min aim, because of these run times. The two configurations
 run side by side.
