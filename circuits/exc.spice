@@ -39,6 +39,9 @@ XM1    out    a       lower  vss  sg13_hv_nmos w=8u   l=0.45u ng=1 as=4.8p  ad=4
 XM2    lower  b       vss    vss  sg13_hv_nmos w=8u   l=0.45u ng=1 as=4.8p  ad=4.8p  ps=17.2u pd=17.2u $ series pair, doubled
 XM3    out    a       vdd    vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=4.8p  ad=4.8p  ps=17.2u pd=17.2u $ half of NOR pair
 XM4    out    b       vdd    vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=4.8p  ad=4.8p  ps=17.2u pd=17.2u $ half of NOR pair
+
+* wire load
+Cw_lower    lower    vss 20f
 .ends exc_drive_nand
 
 .subckt exc_drive_nand3 vdd vss a b c out
@@ -48,6 +51,10 @@ XM3    lower  c       vss    vss  sg13_hv_nmos w=12u  l=0.45u ng=2 as=6.0p  ad=3
 XM4    out    a       vdd    vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=4.8p  ad=4.8p  ps=17.2u pd=17.2u $ as NAND pull-up
 XM5    out    b       vdd    vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=4.8p  ad=4.8p  ps=17.2u pd=17.2u $ as NAND pull-up
 XM6    out    c       vdd    vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=4.8p  ad=4.8p  ps=17.2u pd=17.2u $ as NAND pull-up
+
+* wire loads
+Cw_upper    upper    vss 20f
+Cw_lower    lower    vss 20f
 .ends exc_drive_nand3
 
 .subckt exc_drive_inv vdd vss in out
@@ -56,43 +63,57 @@ XM2    out    in      vdd    vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=4.8p  ad=4
 .ends exc_drive_inv
 
 * ------------------------------------------------------------------------------
-* Level shifter
+* Level shifters
 * ------------------------------------------------------------------------------
 * The reset side is pulled down by a device gated by vddd with its source on
 * the input, so no core-supply inverter is needed. Weak NMOS keepers make the
 * latch static with vddd absent, so no output inverter sits at mid-rail.
-.subckt exc_shifter vdd vss vddd in out out_b
+.subckt exc_shifter_latch vdd vss vddd in set reset
 XM1    set    in      vss    vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ wins over pull-up at 0.8 V
 XM2    reset  vddd    in     vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=2.4p  ad=2.4p  ps=9.2u  pd=9.2u  $ matches XM1
 XM3    set    reset   vdd    vdd  sg13_hv_pmos w=1u   l=2u    ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ weak, loses to XM1
 XM4    reset  set     vdd    vdd  sg13_hv_pmos w=1u   l=2u    ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ matches XM3
 XM5    set    reset   vss    vss  sg13_hv_nmos w=0.5u l=3u    ng=1 as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u  $ weak keeper
 XM6    reset  set     vss    vss  sg13_hv_nmos w=0.5u l=3u    ng=1 as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u  $ weak keeper
-Xout   vdd vss set   out   exc_inverter
-Xout_b vdd vss reset out_b exc_inverter
 
 * wire loads
 Cw_set    set    vss 10f
 Cw_reset  reset  vss 10f
+.ends exc_shifter_latch
+
+* Each shifter powers up in the state that its input holds while the
+* sequencer is in reset, so no latch turns when vddd arrives. A latch that
+* turns on the slow vddd ramp is a fold that ngspice fails to follow.
+.subckt exc_shifter_low vdd vss vddd in out out_b
+Xlatch vdd vss vddd in set reset exc_shifter_latch
+XC1    set    vdd     cap_cmim w=6u l=6u                                                                 $ power-up preset, out low
+XC2    reset  vss     cap_cmim w=6u l=6u                                                                 $ power-up preset, out low
+Xout   vdd vss set   out   exc_inverter
+Xout_b vdd vss reset out_b exc_inverter
 Cw_out    out    vss 20f
 Cw_out_b  out_b  vss 20f
-.ends exc_shifter
+.ends exc_shifter_low
 
-* Core supply sense. A latch like the shifter, with half of its input
-* width, so it turns only once vddd is high enough for every shifter. The
-* weak pull-up and the capacitor hold core_on low while vddd is absent, at
-* power-up and after a loss of vddd.
+.subckt exc_shifter_high vdd vss vddd in out out_b
+Xlatch vdd vss vddd in set reset exc_shifter_latch
+XC1    set    vss     cap_cmim w=6u l=6u                                                                 $ power-up preset, out high
+XC2    reset  vdd     cap_cmim w=6u l=6u                                                                 $ power-up preset, out high
+Xout   vdd vss set   out   exc_inverter
+Xout_b vdd vss reset out_b exc_inverter
+Cw_out    out    vss 20f
+Cw_out_b  out_b  vss 20f
+.ends exc_shifter_high
+
+* Core supply sense. A ratioed stage with no feedback, so it follows the vddd
+* ramp smoothly. The weak pull-up and the capacitor hold core_on low while
+* vddd is absent, at power-up and after a loss of vddd.
 .subckt exc_core_sense vdd vss vddd core_on core_off
-XM1    set    vddd    vss    vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=1.2p  ad=1.2p  ps=5.2u  pd=5.2u  $ half of shifter input
-XM2    set    vss     vdd    vdd  sg13_hv_pmos w=0.5u l=100u  ng=1 as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u  $ weak pull-up, sub-uA
-XM3    set    reset   vdd    vdd  sg13_hv_pmos w=1u   l=2u    ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ as shifter
-XM4    reset  set     vdd    vdd  sg13_hv_pmos w=1u   l=2u    ng=1 as=0.6p  ad=0.6p  ps=3.2u  pd=3.2u  $ as shifter
-XM5    reset  set     vss    vss  sg13_hv_nmos w=0.5u l=3u    ng=1 as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u  $ weak keeper
-XC1    set    vdd     cap_cmim w=6u l=6u                                                                 $ power-up default, set high
-Xon    vdd vss set     core_on  exc_inverter
+XM1    sense  vddd    vss    vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=1.2p  ad=1.2p  ps=5.2u  pd=5.2u  $ half of shifter input
+XM2    sense  vss     vdd    vdd  sg13_hv_pmos w=0.5u l=100u  ng=1 as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u  $ weak pull-up, sub-uA
+XC1    sense  vdd     cap_cmim w=6u l=6u                                                                 $ power-up default, sense high
+Xon    vdd vss sense   core_on  exc_inverter
 Xoff   vdd vss core_on core_off exc_inverter
-Cw_set    set    vss 10f
-Cw_reset  reset  vss 10f
+Cw_sense  sense  vss 10f
 .ends exc_core_sense
 
 * ------------------------------------------------------------------------------
@@ -199,11 +220,11 @@ XC5    ret      vss     cap_cmim w=26u l=26u                                    
 * Control
 * ------------------------------------------------------------------------------
 * level shifters
-Xshift_php   vdd vss vddd ph_p  php   php_b   exc_shifter
-Xshift_phn   vdd vss vddd ph_n  phn   phn_b   exc_shifter
-Xshift_dum   vdd vss vddd dum   dmy   dmy_b   exc_shifter
-Xshift_pol   vdd vss vddd pol   pls   pls_b   exc_shifter
-Xshift_rest  vdd vss vddd rest  rst   rst_b   exc_shifter
+Xshift_php   vdd vss vddd ph_p  php   php_b   exc_shifter_low
+Xshift_phn   vdd vss vddd ph_n  phn   phn_b   exc_shifter_low
+Xshift_dum   vdd vss vddd dum   dmy   dmy_b   exc_shifter_high
+Xshift_pol   vdd vss vddd pol   pls   pls_b   exc_shifter_low
+Xshift_rest  vdd vss vddd rest  rst   rst_b   exc_shifter_high
 Xcore        vdd vss vddd core_on core_off    exc_core_sense
 
 * non-overlap stage
