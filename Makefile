@@ -15,6 +15,7 @@ KLAYOUT  := $(shell command -v klayout)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
+MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
 .PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch crossings clean
 
@@ -28,7 +29,7 @@ need = $(if $($(1)),,$(error $(2) not found on PATH))
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-build: $(BUILD)/rtl/gf_seq.vvp $(LAYOUT)
+build: $(BUILD)/rtl/gf_seq.vvp $(LAYOUT) $(MERGED)
 
 $(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
 	$(call need,IVERILOG,iverilog)
@@ -51,6 +52,15 @@ $(LAYOUT): layout/amp_core.tcl
 	rm -f $@
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp_core.tcl > magic.log 2>&1
 	test -s $@ || { cat $(dir $@)magic.log >&2; exit 1; }
+
+# Extracted netlist of the channel benches, fingers merged
+$(MERGED): $(LAYOUT) layout/extract.tcl scripts/merge_fingers.tcl
+	$(call need,MAGIC,magic)
+	$(call need,TCLSH,tclsh)
+	rm -f $@ $(dir $@)amp_core.fingers.spice
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
+	test -s $(dir $@)amp_core.fingers.spice || { cat $(dir $@)extract.log >&2; exit 1; }
+	$(TCLSH) scripts/merge_fingers.tcl $(dir $@)amp_core.fingers.spice $@
 
 picture: doc/layout.png
 

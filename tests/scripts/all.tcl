@@ -302,6 +302,47 @@ test noise-bias-edges {both ends of the input range are inside it} -body {
          [catch {figures::check_amp_bias 3.0 1.95 1.4 1.61}]
 } -result {0 0 1}
 
+# ------------------------------------------------------------------------------
+# Finger merge of the extracted core
+# ------------------------------------------------------------------------------
+proc merge_case {case} {
+    set script [file join $::root scripts merge_fingers.tcl]
+    set output [file join [temporaryDirectory] merged.spice]
+    file delete $output
+    set command [list [info nameofexecutable] $script [file join $::cases $case in.spice] $output]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        return -code error $message
+    }
+    set handle [open $output]
+    set lines [split [read -nonewline $handle] \n]
+    close $handle
+    return $lines
+}
+
+test fingers-known {two fingers become one device with each node's areas summed} -body {
+    lrange [merge_case fingers_known] 2 4
+} -result {{X0 a g b vdd sg13_hv_pmos w=20u l=1u ng=2 ad=12p as=8p pd=11u ps=10u} {X2 a c b vdd sg13_hv_pmos w=10u l=1u ng=1 ad=1p as=3p pd=2u ps=4u} {X3 a b cap_cmim l=10u w=10u}}
+
+test fingers-swapped {the turned finger first gives the same device from its side} -body {
+    lindex [merge_case fingers_swapped] 2
+} -result {X1 b g a vdd sg13_hv_pmos w=20u l=1u ng=2 ad=8p as=12p pd=10u ps=11u}
+
+test fingers-garbled {a parameter without its value stops the script} -body {
+    merge_case fingers_garbled
+} -returnCodes error -match glob -result {*unparsed device parameter 'ad1p'*}
+
+test fingers-no-area {a finger without its drain area stops the script} -body {
+    merge_case fingers_no_area
+} -returnCodes error -match glob -result {*no ad in*}
+
+test fingers-merged {a device already merged stops the script} -body {
+    merge_case fingers_merged
+} -returnCodes error -match glob -result {*already merged*}
+
+test fingers-missing {a missing netlist stops the script} -body {
+    merge_case fingers_none
+} -returnCodes error -match glob -result {*no such file*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed > 0} {
