@@ -76,13 +76,13 @@ sim: build
 	$(call need,NGSPICE,ngspice)
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) chan --corner tt
 
-# One excitation period at 21.3 kohm, the third, from the last channel run
+# One excitation period at 21.3 kohm, the second, from the last channel run
 CHAN_RUN ?= $(BUILD)/signoff/gleanfront.sim.chan/spec/chan/tt
 
 plot:
 	$(call need,TCLSH,tclsh)
 	test -f $(CHAN_RUN)/chan_period.dat || { echo "plot: run make sim first" >&2; exit 1; }
-	$(TCLSH) scripts/plot_period.tcl $(CHAN_RUN)/chan_period.dat 2.20903125e-3 doc/period.png
+	$(TCLSH) scripts/plot_period.tcl $(CHAN_RUN)/chan_period.dat 1.20903125e-3 doc/period.png
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -1,7 +1,7 @@
 * ==============================================================================
 * amp.spice  capacitively coupled fully differential sense amplifier
 * ==============================================================================
-.include amp_core.spice
+* amp_core is supplied by signoff with every deck, from its layout.
 
 * ------------------------------------------------------------------------------
 * Bias voltages

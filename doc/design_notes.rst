@@ -269,8 +269,54 @@ circuits. They are recorded because each one shaped the benches.
        start-up turn regeneratively during the ramps, and each capacitor
        added so far has only moved ngspice's step history onto another
        latch node. The cause is not mended.
-     - Open. electrode_dc, met at every corner in the first landing, is
-       therefore not measured and fails CI. The next step is to make each
-       latch turn at a supply where it is well defined (a power-on reset
-       that holds the shifters until vdd and vddd are up), rather than to
-       add capacitance node by node.
+     - Every level shifter of exc and demod powers up in the state that
+       its input holds while the sequencer is in reset, set by two 6/6 um
+       MIM capacitors on its latch nodes, and the core supply sense became
+       a ratioed stage without feedback, so no latch turns on a ramp. edc
+       at tt then ran through both ramps, and stopped at the first bridge
+       edge instead (below).
+   * - A channel of 4 ms took about 165 s on one core, almost three times
+       the 60 s that the architecture's time budget (section 9) allows.
+     - Magic extracts each of the 136 fingers of the input pair and its
+       dummies as its own PSP device, which was about half of the
+       channel's model evaluations. In a hierarchical extraction Magic also
+       gives a node's whole diffusion to the first finger it meets, so foldn
+       and foldp came out with different areas.
+     - The core is flattened before extraction, and the project's finger
+       merge folds the fingers into three devices with ng fingers and each
+       node's areas summed. The benches simulate that netlist, which
+       signoff matches against the schematic and against its own
+       capacitance. A one-channel deck of 1.21 ms at tt took 31.4 s instead
+       of 49.7 s, with the same output to 1 uV. chan (three channels, 4.21
+       ms) took 361 s at tt on one core, 120 s a channel, which is still
+       twice the target.
+   * - A largest step of 1 us or 1.9 us instead of 0.5 us stopped a
+       one-channel deck with a time step too small at 0.72 ms and 0.23 ms,
+       on the channel's vdd.
+     - Not isolated. The larger step took 21.5 s and 12.9 s against 31.2 s
+       for 1.21 ms.
+     - The largest step stays at 0.5 us.
+   * - ngspice's load phase is 81 % of the channel's time, about 1 ms for
+       each Newton iteration, and the channel takes 3.9 iterations a time
+       point.
+     - reltol of 1e-4, from the kit notes, forces small steps. With 1e-3
+       the same one-channel deck took 19.8 s instead of 31.4 s and its
+       output moved by 3 uV.
+     - reltol stays at 1e-4, because with it every corner and sample has
+       run, and a looser tolerance has not been tried on them.
+   * - edc at tt stopped with a time step too small at 216.9 us, at the
+       first bridge edge after reset, in its ten-channel transient, after
+       the power-up presets had taken it through both supply ramps.
+     - Each of the ten channels, run alone to 0.3 ms from the same deck,
+       ran through that edge. Ten channels share one time step, so every
+       edge of every channel is solved at once.
+     - edc and netdc run each case as its own transient, one after the
+       other, from a one-channel deck (scripts/channel_runs.tcl), and the
+       case logs are joined for the figures. In netdc every case of a
+       mismatch sample then carries the same draw.
+   * - A 10 ns bridge edge made by a tanh shaper on the 100 ns bridge output
+       (the shaper's width set to 55 mV of the ramp) stopped a one-channel
+       deck with a time step too small at 1.209 ms, at a bridge edge, on
+       the channel's vdd.
+     - Not isolated, as the 10 ns dac_bridge edges above.
+     - Bridge edges stay at 100 ns.

@@ -303,6 +303,53 @@ test noise-bias-edges {both ends of the input range are inside it} -body {
 } -result {0 0 1}
 
 # ------------------------------------------------------------------------------
+# Channel runs of one case each
+# ------------------------------------------------------------------------------
+source [file join $root scripts channel_runs.tcl]
+
+test runs-deck {a case deck holds the header, the cells and the filled bench} -body {
+    runs::deck [file join $cases runs_template bench.sp] 417_eap {rseg 417} HEADER NETLIST
+} -result "two-line bench, case 417_eap
+.include HEADER
+.include NETLIST
+.model seq d_cosim sim_args=\[\"$root/build/rtl/gf_seq.vvp\"\]
+
+.param rseg=417
+.meas tran vo_417_eap avg v(out)
+.end
+
+"
+
+test runs-field-left {a field without a value stops the run} -body {
+    runs::deck [file join $cases runs_missing_field bench.sp] 417_0 {rseg 417} HEADER NETLIST
+} -returnCodes error -result {no value for @rin@ in case 417_0}
+
+test runs-join {the case logs are joined in the order of the cases} -setup {
+    set folder [file join [temporaryDirectory] runs_join]
+    file delete -force $folder
+    file copy [file join $cases runs_logs] $folder
+} -body {
+    runs::join_logs $folder {21k_0 417_0}
+    set values [figures::read_measures [file join $folder run.log]]
+    list [dict get $values vo_21k_0] [dict get $values vo_417_0] \
+         [string range [runs::read_text [file join $folder run.log]] 0 10]
+} -cleanup {
+    file delete -force $folder
+} -result {1.724800e+00 3.300000e-02 {* case 21k_}}
+
+test runs-stopped {a transient that stopped voids the bench} -body {
+    runs::join_logs [file join $cases runs_stopped] {417_0}
+} -returnCodes error -match glob -result {case 417_0: doAnalyses: TRAN:  Timestep too small*}
+
+test runs-no-log {a case without its log voids the bench} -body {
+    runs::join_logs [file join $cases runs_logs] {417_0 417_eap}
+} -returnCodes error -result {case 417_eap left no log}
+
+test runs-unknown {a bench without cases is refused} -body {
+    runs::main chan
+} -returnCodes error -result {no cases for bench chan}
+
+# ------------------------------------------------------------------------------
 # Finger merge of the extracted core
 # ------------------------------------------------------------------------------
 proc merge_case {case} {

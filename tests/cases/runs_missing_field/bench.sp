@@ -1,0 +1,3 @@
+bench with a field left over
+.param rseg=@rseg@ rin=@rin@
+.end

@@ -1,0 +1,1 @@
+.model seq d_cosim sim_args=["$ROOT/build/rtl/gf_seq.vvp"]
