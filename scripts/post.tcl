@@ -150,20 +150,40 @@ proc bench_noise {folder} {
 }
 
 # Return loop at 417 ohm and 21.3 kohm, reset open and closed. The operating
-# point is checked first, because a failed one becomes a transient one and
-# its margins would still print. The summing nodes must sit in the amplifier's
-# input range, which they miss when the reset opens before ret has settled.
-proc bench_retloop {folder} {
-    set values [figures::read_measures [file join $folder run.log]]
-    set vsol [lindex [figures::need $values vsol_v] 0]
-    figures::within vsol_v $vsol 0.9 1.1
-    foreach case {417_track 417_rest 21k_track 21k_rest} {
-        lassign [figures::need $values ret_${case}_v sol_${case}_v sum_${case}_v] ret solution summing
-        figures::within ret_${case}_v $ret 0.3 1.5
-        figures::within sol_${case}_v $solution [expr {$vsol - 0.05}] [expr {$vsol + 0.05}]
-        figures::within sum_${case}_v $summing $figures::sum_low_v $figures::sum_high_v
+# point of each AC run is checked first, because a failed one becomes a
+# transient one and its margins would still print. The summing nodes must sit
+# in the amplifier's input range, which they miss when the reset opens before
+# the amplifier has settled, and the reset must be open while tracking.
+set retloop_cases {417_track 417_rest 21k_track 21k_rest}
+set retloop_runs  {op op2}
+set retloop_reset_margin_v 0.3
+
+proc retloop_operating_point {values run} {
+    global retloop_cases retloop_reset_margin_v
+    lassign [figures::need $values ${run}_vdd ${run}_vsol] vdd vsol
+    figures::within ${run}_vsol $vsol 0.9 1.1
+    foreach case $retloop_cases {
+        lassign [figures::need $values ${run}_ret_$case ${run}_sol_$case ${run}_sum_$case ${run}_rst_$case] \
+            ret solution summing reset
+        figures::within ${run}_ret_$case $ret 0.3 1.5
+        figures::within ${run}_sol_$case $solution [expr {$vsol - 0.05}] [expr {$vsol + 0.05}]
+        figures::within ${run}_sum_$case $summing $figures::sum_low_v $figures::sum_high_v
+        if {[string match *_track $case]} {
+            figures::within ${run}_rst_$case $reset -$retloop_reset_margin_v $retloop_reset_margin_v
+        } else {
+            figures::within ${run}_rst_$case $reset [expr {$vdd - $retloop_reset_margin_v}] \
+                [expr {$vdd + $retloop_reset_margin_v}]
+        }
     }
-    foreach case {417_track 417_rest 21k_track 21k_rest} {
+}
+
+proc bench_retloop {folder} {
+    global retloop_cases retloop_runs
+    set values [figures::read_measures [file join $folder run.log]]
+    foreach run $retloop_runs {
+        retloop_operating_point $values $run
+    }
+    foreach case $retloop_cases {
         lassign [figures::probe_loop_gain [file join $folder ret_${case}_v.dat] \
                                           [file join $folder ret_${case}_i.dat]] frequencies gains
         print_figure ret_pm_${case}_deg [figures::phase_margin $frequencies $gains]

@@ -228,19 +228,40 @@ test retloop-known {each case prints the margin of its own loop} -body {
     set result
 } -result {1 1 1 1}
 
-test retloop-bad-point {a solution far from vsol stops the script} -body {
+test retloop-bad-point {a solution far from vsol in the second run stops the script} -body {
     set folder [file join $root build tests retloop_bad_point]
     write_return_loops $folder
     file copy -force [file join $cases retloop_bad_point run.log] $folder
     post retloop $folder
-} -returnCodes error -match glob -result {*sol_21k_rest_v*outside*}
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op2_sol_21k_rest = 2\.7\S* is outside}
 
 test retloop-early-release {summing nodes left below the input range stop the script} -body {
     set folder [file join $root build tests retloop_low_sum]
     write_return_loops $folder
     file copy -force [file join $cases retloop_low_sum run.log] $folder
     post retloop $folder
-} -returnCodes error -match glob -result {*sum_417_track_v*outside*}
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_sum_417_track = 1\.143\S* is outside}
+
+test retloop-reset-closed {a tracking loop with its reset closed stops the script} -body {
+    set folder [file join $root build tests retloop_reset_closed]
+    write_return_loops $folder
+    file copy -force [file join $cases retloop_reset_closed run.log] $folder
+    post retloop $folder
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_rst_21k_track = 3\.3\S* is outside}
+
+test retloop-reset-open {a rest loop with its reset open stops the script} -body {
+    set folder [file join $root build tests retloop_reset_open]
+    write_return_loops $folder
+    file copy -force [file join $cases retloop_reset_open run.log] $folder
+    post retloop $folder
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op2_rst_417_rest = 0\.0\S* is outside}
+
+test retloop-one-point {a log without the second run's operating point stops the script} -body {
+    set folder [file join $root build tests retloop_one_point]
+    write_return_loops $folder
+    file copy -force [file join $cases retloop_one_point run.log] $folder
+    post retloop $folder
+} -returnCodes error -match glob -result {*op2_vdd is missing*}
 
 test retloop-no-point {a log without the operating point stops the script} -body {
     set folder [file join $root build tests retloop_no_point]
