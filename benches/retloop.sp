@@ -83,7 +83,8 @@ option method=gear
 * run finds its point by 300 us of transient from zero. Gear, because the
 * trapezoidal rule rings on the picosecond gate and bulk networks of the
 * PSP models. A failed point silently becomes a transient one, so every run
-* prints the voltages that show it is the intended one.
+* prints the voltages that show it is the intended one. reset brings back
+* plain, gmin and source stepping, so optran is given again after it.
 optran 0 0 0 0.25u 300u 0
 
 * Voltage injection
@@ -120,6 +121,7 @@ print op_rst_417_track op_rst_417_rest op_rst_21k_track op_rst_21k_rest
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 0.25u 300u 0
 ac dec 20 1 1G
 wrdata ret_417_track_i.dat i(v.x417_track.vinj_p)
 wrdata ret_417_rest_i.dat  i(v.x417_rest.vinj_p)
