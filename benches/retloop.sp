@@ -14,7 +14,9 @@ gleanfront return loop gain with the amplifier reset closed and open
 * because with a bridge phase held at DC the outer double layers would carry
 * the excitation as DC. Rest is the idle state (ea_p low side, reset closed).
 * The loop is broken at the return amplifier's inputs, x (cell and amplifier
-* side) to y (exc side), and driven in common mode.
+* side) to y (exc side), and driven in common mode. The amplifier senses the
+* sum of its inputs, and the two sides carry unequal shares of the loop, so
+* both sides are written and the margin is taken from their sums.
 *
 * The transient operating point starts every node at zero and holds every
 * time function at its value at time zero. The supplies are therefore ramped
@@ -89,10 +91,10 @@ optran 0 0 0 0.25u 300u 0
 
 * Voltage injection
 ac dec 20 1 1G
-wrdata ret_417_track_v.dat v(x417t_p) v(y417t_p)
-wrdata ret_417_rest_v.dat  v(x417r_p) v(y417r_p)
-wrdata ret_21k_track_v.dat v(x21kt_p) v(y21kt_p)
-wrdata ret_21k_rest_v.dat  v(x21kr_p) v(y21kr_p)
+wrdata ret_417_track_v.dat v(x417t_p) v(y417t_p) v(x417t_n) v(y417t_n)
+wrdata ret_417_rest_v.dat  v(x417r_p) v(y417r_p) v(x417r_n) v(y417r_n)
+wrdata ret_21k_track_v.dat v(x21kt_p) v(y21kt_p) v(x21kt_n) v(y21kt_n)
+wrdata ret_21k_rest_v.dat  v(x21kr_p) v(y21kr_p) v(x21kr_n) v(y21kr_n)
 setplot op1
 let op_vdd           = v(vdd)
 let op_vsol          = v(x417_track.xexc.vsol)
@@ -123,10 +125,10 @@ alterparam iac=1
 reset
 optran 0 0 0 0.25u 300u 0
 ac dec 20 1 1G
-wrdata ret_417_track_i.dat i(v.x417_track.vinj_p)
-wrdata ret_417_rest_i.dat  i(v.x417_rest.vinj_p)
-wrdata ret_21k_track_i.dat i(v.x21k_track.vinj_p)
-wrdata ret_21k_rest_i.dat  i(v.x21k_rest.vinj_p)
+wrdata ret_417_track_i.dat i(v.x417_track.vinj_p) i(v.x417_track.vinj_n)
+wrdata ret_417_rest_i.dat  i(v.x417_rest.vinj_p) i(v.x417_rest.vinj_n)
+wrdata ret_21k_track_i.dat i(v.x21k_track.vinj_p) i(v.x21k_track.vinj_n)
+wrdata ret_21k_rest_i.dat  i(v.x21k_rest.vinj_p) i(v.x21k_rest.vinj_n)
 setplot op2
 let op2_vdd           = v(vdd)
 let op2_vsol          = v(x417_track.xexc.vsol)

@@ -236,6 +236,16 @@ circuits. They are recorded because each one shaped the benches.
        One loop then reached ret 1.004 V and the solution 1.004 V at tt, but
        the four loops of the bench had not finished after 14 min. Open, so
        no return-loop margin is measured.
+   * - The return-loop margins read from the es_p side of the break alone
+       were 136 degrees at 21.3 kohm in rest and 91 degrees tracking at tt,
+       where a single break at the sink output of the return amplifier, in
+       a copy of exc made for the check, reads 124 and 94 degrees.
+     - The return amplifier senses the sum of es_p and es_n, and at
+       21.3 kohm the two sides carry unequal shares of the loop, so neither
+       side alone is the loop gain.
+     - The bench writes both sides, and the post script takes the loop
+       gain from their sums (voltages and currents). It agrees with the
+       single break within 0.02 degrees in all four loops at tt.
    * - "Timestep too small" in netdc mismatch samples at tt, two of them in
        the plain supply ramp near 5 us and one at the first pol edge.
      - The bias start node and ret in exc (see section 1).

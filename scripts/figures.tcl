@@ -197,6 +197,52 @@ proc figures::probe_loop_gain {voltage_file current_file} {
     return [list $frequencies $loop_gains]
 }
 
+# Loop gain from the two injection runs at a break of two nodes at once,
+# x_p to y_p and x_n to y_n, driven in common mode, where the loop senses the
+# sum of y_p and y_n (the return amplifier's inputs). The sums of the two
+# sides stand for the voltages and currents of one node, so with a unit
+# current into each x: Tv = -(x_p + x_n) / (y_p + y_n) and
+# Ti = (2 + i_p + i_n) / -(i_p + i_n). One side alone is not the loop gain
+# when the sides carry unequal shares of the returned signal.
+# Voltage file: x_p y_p x_n y_n. Current file: i_p i_n.
+proc figures::probe_pair_loop_gain {voltage_file current_file} {
+    set voltages [read_columns $voltage_file 12]
+    set currents [read_columns $current_file 6]
+    set frequencies [lindex $voltages 0]
+    foreach column {3 6 9} {
+        same_frequencies $frequencies [lindex $voltages $column] $voltage_file
+    }
+    foreach column {0 3} {
+        same_frequencies $frequencies [lindex $currents $column] $current_file
+    }
+    lassign $voltages - xp_re xp_im - yp_re yp_im - xn_re xn_im - yn_re yn_im
+    lassign $currents - ip_re ip_im - in_re in_im
+    set loop_gains {}
+    foreach xpr $xp_re xpi $xp_im ypr $yp_re ypi $yp_im xnr $xn_re xni $xn_im ynr $yn_re yni $yn_im \
+            ipr $ip_re ipi $ip_im inr $in_re ini $in_im {
+        set x [list [expr {$xpr + $xnr}] [expr {$xpi + $xni}]]
+        set y [list [expr {$ypr + $ynr}] [expr {$ypi + $yni}]]
+        set i [list [expr {$ipr + $inr}] [expr {$ipi + $ini}]]
+        set tv [complex_div [list [expr {-[lindex $x 0]}] [expr {-[lindex $x 1]}]] $y]
+        set ti [complex_div [list [expr {2.0 + [lindex $i 0]}] [lindex $i 1]] \
+                            [list [expr {-[lindex $i 0]}] [expr {-[lindex $i 1]}]]]
+        lappend loop_gains [middlebrook $tv $ti]
+    }
+    return [list $frequencies $loop_gains]
+}
+
+# Every column of frequencies must be the same sweep, point by point.
+proc figures::same_frequencies {reference frequencies path} {
+    if {[llength $frequencies] != [llength $reference]} {
+        error "injection runs differ in length in $path"
+    }
+    foreach expected $reference frequency $frequencies {
+        if {abs($frequency - $expected) > 1e-6 * abs($expected)} {
+            error "frequencies differ in $path: $frequency against $expected"
+        }
+    }
+}
+
 # Phase margin at the first fall of |T| through 1, with the phase unwrapped
 # from the lowest frequency, where a negative feedback loop reads 0 degrees.
 proc figures::phase_margin {frequencies loop_gains} {

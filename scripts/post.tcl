@@ -154,6 +154,10 @@ proc bench_noise {folder} {
 # transient one and its margins would still print. The summing nodes must sit
 # in the amplifier's input range, which they miss when the reset opens before
 # the amplifier has settled, and the reset must be open while tracking.
+# The loop is broken at both inputs of the return amplifier, which senses
+# their sum, so the margin is taken from both sides together. At 21.3 kohm
+# the es_p side alone read 136 deg where a single break at the sink output of
+# the return amplifier reads 124 deg at tt; both sides together read 124 deg.
 set retloop_cases {417_track 417_rest 21k_track 21k_rest}
 set retloop_runs  {op op2}
 set retloop_reset_margin_v 0.3
@@ -184,8 +188,8 @@ proc bench_retloop {folder} {
         retloop_operating_point $values $run
     }
     foreach case $retloop_cases {
-        lassign [figures::probe_loop_gain [file join $folder ret_${case}_v.dat] \
-                                          [file join $folder ret_${case}_i.dat]] frequencies gains
+        lassign [figures::probe_pair_loop_gain [file join $folder ret_${case}_v.dat] \
+                                               [file join $folder ret_${case}_i.dat]] frequencies gains
         print_figure ret_pm_${case}_deg [figures::phase_margin $frequencies $gains]
     }
 }

@@ -103,21 +103,50 @@ proc two_pole_margin {gain} {
     return [expr {180.0 - (atan($low / 1e3) + atan($low / 1e6)) * 180.0 / $pi}]
 }
 
+# Break voltage x (with y = 1) and break current i of a loaded two-pole loop
+# at one frequency, each as {re im}.
+proc probe_point {frequency gain ratio} {
+    set loop [figures::complex_div [list $gain 0.0] \
+        [figures::complex_mul [list 1.0 [expr {$frequency / 1e3}]] [list 1.0 [expr {$frequency / 1e6}]]]]
+    # driver output resistance over load impedance, real
+    set tv [list [expr {[lindex $loop 0] + $ratio}] [lindex $loop 1]]
+    set ti [figures::complex_div [list [expr {1.0 + [lindex $loop 0]}] [lindex $loop 1]] [list $ratio 0.0]]
+    set i [figures::complex_div {-1.0 0.0} [list [expr {1.0 + [lindex $ti 0]}] [lindex $ti 1]]]
+    return [list [list [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]] $i]
+}
+
 proc write_probe_files {folder gain ratio {name loop}} {
     file mkdir $folder
     set voltage [open [file join $folder ${name}_v.dat] w]
     set current [open [file join $folder ${name}_i.dat] w]
     for {set point 0} {$point <= 280} {incr point} {
         set frequency [expr {10.0 ** (1.0 + $point / 40.0)}]
-        set loop [figures::complex_div [list $gain 0.0] \
-            [figures::complex_mul [list 1.0 [expr {$frequency / 1e3}]] [list 1.0 [expr {$frequency / 1e6}]]]]
-        # driver output resistance over load impedance, real
-        set tv [list [expr {[lindex $loop 0] + $ratio}] [lindex $loop 1]]
-        set ti [figures::complex_div [list [expr {1.0 + [lindex $loop 0]}] [lindex $loop 1]] [list $ratio 0.0]]
-        set i [figures::complex_div {-1.0 0.0} [list [expr {1.0 + [lindex $ti 0]}] [lindex $ti 1]]]
-        puts $voltage [format "%.10e %.10e %.10e %.10e %.10e %.10e" $frequency \
-            [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}] $frequency 1.0 0.0]
+        lassign [probe_point $frequency $gain $ratio] x i
+        puts $voltage [format "%.10e %.10e %.10e %.10e %.10e %.10e" $frequency {*}$x $frequency 1.0 0.0]
         puts $current [format "%.10e %.10e %.10e" $frequency {*}$i]
+    }
+    close $voltage
+    close $current
+}
+
+# The same loop broken at two nodes in common mode, with unequal sides whose
+# sums are those of the one-node break: x_p = 1.4 x, x_n = 0.6 x,
+# y_p = 1.3, y_n = 0.7, i_p = i + 0.3, i_n = i - 0.3. Either side alone
+# reads another loop gain.
+proc write_pair_probe_files {folder gain ratio name} {
+    file mkdir $folder
+    set voltage [open [file join $folder ${name}_v.dat] w]
+    set current [open [file join $folder ${name}_i.dat] w]
+    for {set point 0} {$point <= 280} {incr point} {
+        set frequency [expr {10.0 ** (1.0 + $point / 40.0)}]
+        lassign [probe_point $frequency $gain $ratio] x i
+        lassign $x x_re x_im
+        lassign $i i_re i_im
+        puts $voltage [format "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e" \
+            $frequency [expr {1.4 * $x_re}] [expr {1.4 * $x_im}] $frequency 1.3 0.0 \
+            $frequency [expr {0.6 * $x_re}] [expr {0.6 * $x_im}] $frequency 0.7 0.0]
+        puts $current [format "%.10e %.10e %.10e %.10e %.10e %.10e" \
+            $frequency [expr {$i_re + 0.3}] $i_im $frequency [expr {$i_re - 0.3}] $i_im]
     }
     close $voltage
     close $current
@@ -145,6 +174,53 @@ test loop-ngspice {an ideal two-pole loop in ngspice gives its exact margin} -bo
     set expected [two_pole_margin [expr {1000.0 * 0.5 * 20.0 / 21.0}]]
     near [figures::phase_margin $frequencies $gains] $expected 0.5
 } -result 1
+
+test loop-pair-synthetic {a loop broken at two unequal nodes gives its exact margin from both} -body {
+    set folder [file join $root build tests loop_pair_synthetic]
+    file delete -force $folder
+    write_pair_probe_files $folder 1100.0 0.1 loop
+    lassign [figures::probe_pair_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]] frequencies gains
+    near [figures::phase_margin $frequencies $gains] [two_pole_margin 1000.0] 0.2
+} -result 1
+
+test loop-pair-ngspice {an ideal loop broken at two unequal nodes in ngspice gives its exact margin} -body {
+    set folder [file join $root build tests loop_pair_ngspice]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $cases ideal_pair_loop.sp] $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b ideal_pair_loop.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed: $message" }
+    lassign [figures::probe_pair_loop_gain [file join $folder pair_v.dat] [file join $folder pair_i.dat]] frequencies gains
+    set expected [two_pole_margin [expr {1000.0 * 0.25 * (20.0 / 21.0 + 20.0 / 23.0)}]]
+    near [figures::phase_margin $frequencies $gains] $expected 0.5
+} -result 1
+
+test loop-pair-one-side {a one-sided voltage file is an error} -body {
+    set folder [file join $root build tests loop_pair_one_side]
+    file delete -force $folder
+    write_probe_files $folder 1100.0 0.1
+    figures::probe_pair_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]
+} -returnCodes error -match glob -result {*expected 12 columns*}
+
+test loop-pair-frequencies {sides on different frequencies are an error} -body {
+    set folder [file join $root build tests loop_pair_frequencies]
+    file delete -force $folder
+    write_pair_probe_files $folder 1100.0 0.1 loop
+    set channel [open [file join $folder loop_i.dat] r]
+    set text [read $channel]
+    close $channel
+    set rows [split [string trim $text] \n]
+    set fields [regexp -all -inline {\S+} [lindex $rows 5]]
+    lset fields 3 [expr {[lindex $fields 3] * 1.01}]
+    lset rows 5 [join $fields " "]
+    set channel [open [file join $folder loop_i.dat] w]
+    puts $channel [join $rows \n]
+    close $channel
+    figures::probe_pair_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]
+} -returnCodes error -match glob -result {*frequencies differ*}
 
 test loop-never-crosses {a loop that never falls through 1 is an error} -body {
     figures::phase_margin {1 10 100} {{10 0} {5 -1} {2 -2}}
@@ -210,10 +286,7 @@ proc write_return_loops {folder} {
     file delete -force $folder
     file copy [file join $::cases retloop_known] $folder
     foreach {case gain} {417_track 1000.0 417_rest 300.0 21k_track 3000.0 21k_rest 100.0} {
-        set probe [file join $folder probe_$case]
-        write_probe_files $probe $gain 0.1
-        file rename [file join $probe loop_v.dat] [file join $folder ret_${case}_v.dat]
-        file rename [file join $probe loop_i.dat] [file join $folder ret_${case}_i.dat]
+        write_pair_probe_files $folder $gain 0.1 ret_$case
     }
 }
 
@@ -276,6 +349,13 @@ test retloop-missing {a missing probe file stops the script} -body {
     file delete [file join $folder ret_21k_rest_i.dat]
     post retloop $folder
 } -returnCodes error -match glob -result {*no data file*}
+
+test retloop-one-side {a probe file with one side of the break stops the script} -body {
+    set folder [file join $root build tests retloop_one_side]
+    write_return_loops $folder
+    write_probe_files $folder 100.0 0.1 ret_21k_rest
+    post retloop $folder
+} -returnCodes error -match regexp -result {^(?!.*21k_rest_deg).*expected 12 columns}
 
 # ------------------------------------------------------------------------------
 # Start-up
