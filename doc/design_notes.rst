@@ -234,8 +234,14 @@ circuits. They are recorded because each one shaped the benches.
      - The bench includes amp, uses plain DC supplies, gear steps of at most
        0.1 us, and releases the tracking reset through a bench RC on rest.
        One loop then reached ret 1.004 V and the solution 1.004 V at tt, but
-       the four loops of the bench had not finished after 14 min. Open, so
-       no return-loop margin is measured.
+       the four loops of the bench had not finished after 14 min. The bench
+       now ramps the supplies by a bench RC, releases the reset by a timed
+       step, takes gear steps of at most 0.25 us over 300 us, and gives
+       optran again after reset, which otherwise brings back plain, gmin
+       and source stepping in the current-injection run. It takes 1.8 min
+       to 2.1 min a corner. At tt, 600 us instead of 300 us moves ret, the
+       solution and the summing nodes by at most 16 uV, the opened reset
+       gate by 0.1 mV, and no margin by more than 0.01 degrees.
    * - The return-loop margins read from the es_p side of the break alone
        were 136 degrees at 21.3 kohm in rest and 91 degrees tracking at tt,
        where a single break at the sink output of the return amplifier, in

@@ -26,13 +26,14 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 The following table gives the figures measured on the present channel. Every
 figure comes from transistors. The amplifier core (input pair and capacitor
 array) is simulated from its extracted layout (capacitance only) wherever the
-run column names the clean-clone CI run, and every other block from its
+run column names the extracted core, and every other block from its
 schematic with junction areas and estimated wire loads. None comes from a
 model. "CI" is the clean-clone `.ci/run` of section 4, which had not finished
 when this table was written, so only the runs it had finished are quoted from
 it. "sim" is a single `signoff sim` run of that bench on the schematic
 amplifier, made while the blocks were designed, before the last mends of exc
-and bias listed in the design notes. A row marked pending stands in
+and bias listed in the design notes. "sim, extracted core" is a single
+`signoff sim` run on the present channel. A row marked pending stands in
 `signoff/pending` with its reason.
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit | Run |
@@ -52,7 +53,10 @@ and bias listed in the design notes. A row marked pending stands in
 | cmfb_phase_margin | stab.cmfb_pm_deg | 79.2 deg | 80.9 deg | 78.3 deg | at least 45 deg | sim |
 | bias_phase_margin | stab.vtoi_pm_deg | 75.5 deg | 76.7 deg | 74.2 deg | at least 45 deg | sim |
 | buffer_phase_margin | stab.buf_pm_deg | 63.3 deg | 65.6 deg | 59.3 deg | at least 45 deg | sim |
-| return_loop rows (pending) | retloop.ret_pm_*_deg | not measured | not measured | not measured | at least 45 deg | no operating point |
+| return_loop_417_track | retloop.ret_pm_417_track_deg | 96.8 deg | 97.1 deg | 96.6 deg | at least 45 deg | sim, extracted core |
+| return_loop_417_rest | retloop.ret_pm_417_rest_deg | 126.1 deg | 123.9 deg | 130.4 deg | at least 45 deg | sim, extracted core |
+| return_loop_21k_track | retloop.ret_pm_21k_track_deg | 94.0 deg | 94.1 deg | 94.1 deg | at least 45 deg | sim, extracted core |
+| return_loop_21k_rest | retloop.ret_pm_21k_rest_deg | 124.2 deg | 122.1 deg | 128.5 deg | at least 45 deg | sim, extracted core |
 | startup | startup.settle_us | 0 us | | | at most 200 us | sim |
 | startup_amplifier | startup.amp_dc_mv | 0.71 mV | | | at most 100 mV | sim |
 
@@ -160,9 +164,9 @@ The five blocks, the sequencer and every transistor bench are in place, and
 the amplifier core is drawn, with zero DRC errors, an LVS match and its
 extracted netlist in every channel bench. exc holds the sense common mode at
 vsol with its return amplifier, the sequencer drives pol, and the low sides
-and the dummy load return to ret. The return-loop bench (retloop) does not
-yet reach its operating point within its time limit, so the return loop's
-margins are not measured. The channel transients stop with a time step too
+and the dummy load return to ret. The return loop has at least 94 degrees
+of phase margin at every corner, tracking and in rest, from a retloop run of
+about 2 min a corner. The channel transients stop with a time step too
 small in some runs while the supplies ramp or at a pol edge, so CI is not
 green. The real-number model, the self-checking sequencer
 bench and its flow, and two of the four planted faults are not built yet.
