@@ -110,7 +110,14 @@ signoff: build
 edc-mismatch: build
 	$(call need,SIGNOFF,signoff)
 	mkdir -p doc/runs
-	$(SIGNOFF) sim $(SIGNOFF_CONFIG) edc --corner tt --samples 10 | tee doc/runs/edc_mismatch.txt
+	mkdir -p $(BUILD)
+	status=0; \
+	$(SIGNOFF) sim sweeps/edc_mismatch.toml edc --corner tt --out $(BUILD)/edc_mismatch \
+	    > $(BUILD)/edc_mismatch.log 2>&1 || status=$$?; \
+	{ echo "Command: signoff sim sweeps/edc_mismatch.toml edc --corner tt"; \
+	  echo "Written: $$(date -u '+%Y-%m-%d %H:%M UTC'), exit $$status"; echo; \
+	  cat $(BUILD)/edc_mismatch.log; } > doc/runs/edc_mismatch.txt; \
+	cat doc/runs/edc_mismatch.txt; exit $$status
 
 # Each block's shortest bench, chan and noise at the crossing corners. A
 # subset runs with, for example, CROSSING_CORNERS=ss_hot_high

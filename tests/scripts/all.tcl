@@ -152,6 +152,20 @@ proc write_pair_probe_files {folder gain ratio name} {
     close $current
 }
 
+# A deck of tests/cases run by ngspice in its own folder under build/tests
+proc run_case_deck {name deck} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $deck] $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed: $message" }
+    return $folder
+}
+
 test loop-synthetic {a loaded two-pole loop gives its exact margin} -body {
     set folder [file join $root build tests loop_synthetic]
     write_probe_files $folder 1100.0 0.1
@@ -161,15 +175,7 @@ test loop-synthetic {a loaded two-pole loop gives its exact margin} -body {
 } -result {1 1}
 
 test loop-ngspice {an ideal two-pole loop in ngspice gives its exact margin} -body {
-    set folder [file join $root build tests loop_ngspice]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $cases ideal_loop.sp] $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b ideal_loop.sp > ngspice.log 2>@1} message]
-    cd $here
-    if {$status} { error "ngspice failed: $message" }
+    set folder [run_case_deck loop_ngspice ideal_loop.sp]
     lassign [figures::probe_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]] frequencies gains
     set expected [two_pole_margin [expr {1000.0 * 0.5 * 20.0 / 21.0}]]
     near [figures::phase_margin $frequencies $gains] $expected 0.5
@@ -184,15 +190,7 @@ test loop-pair-synthetic {a loop broken at two unequal nodes gives its exact mar
 } -result 1
 
 test loop-pair-ngspice {an ideal loop broken at two unequal nodes in ngspice gives its exact margin} -body {
-    set folder [file join $root build tests loop_pair_ngspice]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $cases ideal_pair_loop.sp] $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b ideal_pair_loop.sp > ngspice.log 2>@1} message]
-    cd $here
-    if {$status} { error "ngspice failed: $message" }
+    set folder [run_case_deck loop_pair_ngspice ideal_pair_loop.sp]
     lassign [figures::probe_pair_loop_gain [file join $folder pair_v.dat] [file join $folder pair_i.dat]] frequencies gains
     set expected [two_pole_margin [expr {1000.0 * 0.25 * (20.0 / 21.0 + 20.0 / 23.0)}]]
     near [figures::phase_margin $frequencies $gains] $expected 0.5
@@ -301,39 +299,32 @@ test retloop-known {each case prints the margin of its own loop} -body {
     set result
 } -result {1 1 1 1}
 
-test retloop-bad-point {a solution far from vsol in the second run stops the script} -body {
-    set folder [file join $root build tests retloop_bad_point]
+# Probe files of known loops with the operating point of a case's log
+proc retloop_case {case} {
+    set folder [file join $::root build tests $case]
     write_return_loops $folder
-    file copy -force [file join $cases retloop_bad_point run.log] $folder
+    file copy -force [file join $::cases $case run.log] $folder
     post retloop $folder
+}
+
+test retloop-bad-point {a solution far from vsol in the second run stops the script} -body {
+    retloop_case retloop_bad_point
 } -returnCodes error -match regexp -result {^(?!.*pm_deg).*op2_sol_21k_rest = 2\.7\S* is outside}
 
 test retloop-early-release {summing nodes left below the input range stop the script} -body {
-    set folder [file join $root build tests retloop_low_sum]
-    write_return_loops $folder
-    file copy -force [file join $cases retloop_low_sum run.log] $folder
-    post retloop $folder
+    retloop_case retloop_low_sum
 } -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_sum_417_track = 1\.143\S* is outside}
 
 test retloop-reset-closed {a tracking loop with its reset closed stops the script} -body {
-    set folder [file join $root build tests retloop_reset_closed]
-    write_return_loops $folder
-    file copy -force [file join $cases retloop_reset_closed run.log] $folder
-    post retloop $folder
+    retloop_case retloop_reset_closed
 } -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_rst_21k_track = 3\.3\S* is outside}
 
 test retloop-reset-open {a rest loop with its reset open stops the script} -body {
-    set folder [file join $root build tests retloop_reset_open]
-    write_return_loops $folder
-    file copy -force [file join $cases retloop_reset_open run.log] $folder
-    post retloop $folder
+    retloop_case retloop_reset_open
 } -returnCodes error -match regexp -result {^(?!.*pm_deg).*op2_rst_417_rest = 0\.0\S* is outside}
 
 test retloop-one-point {a log without the second run's operating point stops the script} -body {
-    set folder [file join $root build tests retloop_one_point]
-    write_return_loops $folder
-    file copy -force [file join $cases retloop_one_point run.log] $folder
-    post retloop $folder
+    retloop_case retloop_one_point
 } -returnCodes error -match glob -result {*op2_vdd is missing*}
 
 test retloop-no-point {a log without the operating point stops the script} -body {
