@@ -13,7 +13,9 @@ gleanfront net DC cell current under drive-pair DC
 * mismatch sample sees the same draw. The whole channel is connected, so the
 * amplifier's input capacitance is charged through the cell at every edge like
 * the pads. The second period is whole, so over it the symmetric excitation
-* cancels and only net DC stays.
+* cancels and only net DC stays. The largest step is 0.25 us, because with
+* 0.5 us half of the ff_hot samples stopped with a time step too small at the
+* start of a dem edge.
 .param rseg=@rseg@ dc_ea_p=@dc_ea_p@
 Xchan d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk out_p out_n gf_channel
 + rseg={rseg} rin={rseg} dc_ea_p={dc_ea_p}
@@ -21,7 +23,7 @@ Xchan d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk out_p out_n gf_channel
 .control
 save v.xchan.xcell.vdc_ea_p#branch v.xchan.xcell.vdc_ea_n#branch
 + xchan.ea_p xchan.ea_n xchan.xdut.xexc.dummy
-tran 0.5u 2.21m 0 0.5u uic
+tran 0.25u 2.21m 0 0.25u uic
 meas tran idc_@case@_ea_p avg v.xchan.xcell.vdc_ea_p#branch from=1.20903125m to=2.20903125m
 meas tran idc_@case@_ea_n avg v.xchan.xcell.vdc_ea_n#branch from=1.20903125m to=2.20903125m
 

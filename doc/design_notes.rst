@@ -336,3 +336,14 @@ circuits. They are recorded because each one shaped the benches.
        the channel's vdd.
      - Not isolated, as the 10 ns dac_bridge edges above.
      - Bridge edges stay at 100 ns.
+   * - netdc at ff_hot stopped with a time step too small in five of ten
+       mismatch samples, at 232.47 us or 1232.47 us (the start of a dem
+       edge, c = 3), naming the channel's vdd. The step had been cut from
+       5e-18 s.
+     - Not isolated. Gear integration, a damped trapezoidal rule (xmu =
+       0.4), minbreak = 0.1 ns, 20 pF or 2 nF instead of 200 pF of bench
+       decoupling, and a demodulator without its power-up capacitors each
+       left a stop at a dem or blk edge in at least one sample.
+     - netdc takes a largest step of 0.25 us, with which the failing samples
+       2 and 6 ran to the end. It measures nanoamperes against the 10 uA
+       excitation, so the finer step also serves its accuracy.

@@ -156,9 +156,10 @@ it.
        overlap set the dummy's share of the cell current, and the benches
        needed 100 ns edges, 0.2 us steps and segmented supply ramps.
      - minor
-     - Ordinary level shifters followed by a matched non-overlap stage with
-       an overlap near 10 ns. Benches use edges of at most 10 ns and plain
-       supply ramps.
+     - Ordinary level shifters with a power-up state, followed by a
+       matched non-overlap stage with an overlap near 10 ns. Benches use
+       plain supply ramps. Their bridge edges are still 100 ns, because
+       ngspice stops at 10 ns edges (bench_edges in the pending list).
      - chan at every corner (source node, highest driven terminal), netdc,
        the CI time
    * - D3
