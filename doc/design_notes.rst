@@ -347,3 +347,13 @@ circuits. They are recorded because each one shaped the benches.
      - netdc takes a largest step of 0.25 us, with which the failing samples
        2 and 6 ran to the end. It measures nanoamperes against the 10 uA
        excitation, so the finer step also serves its accuracy.
+   * - The CI run found no operating point for retloop at ss_cold ("Transient
+       op failed, timestep too small"), where the same bench on signoff's
+       own per-finger extraction had passed at every corner.
+     - The finger merge wrote its devices without pre_layout=0, so the
+       kit's model added its pre-layout estimate of fringe and overlap
+       capacitance on top of the extracted capacitors, which signoff's
+       extraction turns off.
+     - Merged devices carry pre_layout=0. retloop then read the same
+       margins as on the per-finger netlist at tt, ss_cold and ff_hot, in
+       about 1 min a corner.

@@ -7,6 +7,8 @@
 # area of a node to one of them, so its own merge (M=) multiplies that lump.
 # Here fingers on the same nets and of the same size become one device with
 # ng fingers, w their total and the areas and perimeters of each node summed.
+# pre_layout=0 turns off the kit's estimate of wiring fringe and overlap,
+# which the extraction supplies.
 # Every other line is copied unchanged.
 
 proc number {text} {
@@ -76,7 +78,7 @@ proc merge {lines} {
         }
         set group [dict get $groups $value]
         dict with group {
-            lappend text [format "%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" \
+            lappend text [format "%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu pre_layout=0" \
                 $name $drain $gate $source $bulk $model [expr {$w * $count * 1e6}] $l $count \
                 [expr {$ad * 1e12}] [expr {$as * 1e12}] [expr {$pd * 1e6}] [expr {$ps * 1e6}]]
         }

@@ -460,11 +460,11 @@ proc merge_case {case} {
 
 test fingers-known {two fingers become one device with each node's areas summed} -body {
     lrange [merge_case fingers_known] 2 4
-} -result {{X0 a g b vdd sg13_hv_pmos w=20u l=1u ng=2 ad=12p as=8p pd=11u ps=10u} {X2 a c b vdd sg13_hv_pmos w=10u l=1u ng=1 ad=1p as=3p pd=2u ps=4u} {X3 a b cap_cmim l=10u w=10u}}
+} -result {{X0 a g b vdd sg13_hv_pmos w=20u l=1u ng=2 ad=12p as=8p pd=11u ps=10u pre_layout=0} {X2 a c b vdd sg13_hv_pmos w=10u l=1u ng=1 ad=1p as=3p pd=2u ps=4u pre_layout=0} {X3 a b cap_cmim l=10u w=10u}}
 
 test fingers-swapped {the turned finger first gives the same device from its side} -body {
     lindex [merge_case fingers_swapped] 2
-} -result {X1 b g a vdd sg13_hv_pmos w=20u l=1u ng=2 ad=8p as=12p pd=10u ps=11u}
+} -result {X1 b g a vdd sg13_hv_pmos w=20u l=1u ng=2 ad=8p as=12p pd=10u ps=11u pre_layout=0}
 
 test fingers-garbled {a parameter without its value stops the script} -body {
     merge_case fingers_garbled
