@@ -86,8 +86,10 @@ option method=gear
 * trapezoidal rule rings on the picosecond gate and bulk networks of the
 * PSP models. A failed point silently becomes a transient one, so every run
 * prints the voltages that show it is the intended one. reset brings back
-* plain, gmin and source stepping, so optran is given again after it.
-optran 0 0 0 0.25u 300u 0
+* plain, gmin and source stepping, so optran is given again after it. Its
+* steps are 0.1 us, because with 0.2 us to 0.3 us one of the two points
+* failed at ss_cold with a time step too small.
+optran 0 0 0 0.1u 300u 0
 
 * Voltage injection
 ac dec 20 1 1G
@@ -123,7 +125,7 @@ print op_rst_417_track op_rst_417_rest op_rst_21k_track op_rst_21k_rest
 alterparam vac=0
 alterparam iac=1
 reset
-optran 0 0 0 0.25u 300u 0
+optran 0 0 0 0.1u 300u 0
 ac dec 20 1 1G
 wrdata ret_417_track_i.dat i(v.x417_track.vinj_p) i(v.x417_track.vinj_n)
 wrdata ret_417_rest_i.dat  i(v.x417_rest.vinj_p) i(v.x417_rest.vinj_n)

@@ -357,3 +357,13 @@ circuits. They are recorded because each one shaped the benches.
      - Merged devices carry pre_layout=0. retloop then read the same
        margins as on the per-finger netlist at tt, ss_cold and ff_hot, in
        about 1 min a corner.
+   * - The second CI run, with pre_layout=0, again found no operating point
+       for retloop at ss_cold, while the same bench had passed outside CI.
+     - Magic wrote the wiring capacitors of the core in another order in the
+       clean clone, and with one order or the other one of retloop's two
+       transient operating points failed at ss_cold with steps of 0.25 us
+       (0.2 us and 0.3 us failed as well).
+     - The finger merge writes the capacitors sorted, so every extraction
+       gives the same netlist, and retloop's transient operating points take
+       steps of 0.1 us. Both points then converged at tt, ss_cold and
+       ff_hot, in about 1.5 min a corner, with unchanged margins.

@@ -7,6 +7,9 @@
 # area of a node to one of them, so its own merge (M=) multiplies that lump.
 # Here fingers on the same nets and of the same size become one device with
 # ng fingers, w their total and the areas and perimeters of each node summed.
+# Magic writes the wiring capacitors in an order that changes from one
+# extraction to the next, and the order of the matrix decided whether the
+# retloop operating point converged at ss_cold, so they are written sorted.
 # pre_layout=0 turns off the kit's estimate of wiring fringe and overlap,
 # which the extraction supplies.
 # Every other line is copied unchanged.
@@ -27,8 +30,16 @@ proc merge {lines} {
     set out {}
     set groups [dict create]
     set order {}
+    set capacitors {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase {c*} [lindex $words 0]] && [llength $words] == 4} {
+            if {[llength $capacitors] == 0} {
+                lappend out [list capacitors {}]
+            }
+            lappend capacitors [list {*}[lsort [lrange $words 1 2]] [lindex $words 3]]
+            continue
+        }
         if {![string match -nocase {x*} [lindex $words 0]] || [llength $words] < 7
             || ![string match -nocase {sg13_*mos} [lindex $words 5]]} {
             lappend out [list line $line]
@@ -74,6 +85,14 @@ proc merge {lines} {
         lassign $item kind value
         if {$kind eq "line"} {
             lappend text $value
+            continue
+        }
+        if {$kind eq "capacitors"} {
+            set index 0
+            foreach capacitor [lsort $capacitors] {
+                lappend text "C$index [join $capacitor { }]"
+                incr index
+            }
             continue
         }
         set group [dict get $groups $value]

@@ -478,6 +478,10 @@ test fingers-merged {a device already merged stops the script} -body {
     merge_case fingers_merged
 } -returnCodes error -match glob -result {*already merged*}
 
+test fingers-capacitors {wiring capacitors come out in one order from either extraction} -body {
+    list [lrange [merge_case fingers_known] 5 6] [lrange [merge_case fingers_swapped] 5 6]
+} -result {{{C0 a b 2f} {C1 a g 1f}} {{C0 a b 2f} {C1 a g 1f}}}
+
 test fingers-missing {a missing netlist stops the script} -body {
     merge_case fingers_none
 } -returnCodes error -match glob -result {*no such file*}
