@@ -23,50 +23,54 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 
 ## 1. Results
 
-The following table gives the figures measured on the present channel. Every
-figure comes from transistors. The amplifier core (input pair and capacitor
-array) is simulated from its extracted layout (capacitance only) wherever the
-run column names the extracted core, and every other block from its
-schematic with junction areas and estimated wire loads. None comes from a
-model. "CI" is the clean-clone `.ci/run` of section 4, which had not finished
-when this table was written, so only the runs it had finished are quoted from
-it. "sim" is a single `signoff sim` run of that bench on the schematic
-amplifier, made while the blocks were designed, before the last mends of exc
-and bias listed in the design notes. "sim, extracted core" is a single
-`signoff sim` run on the present channel. A row marked pending stands in
-`signoff/pending` with its reason.
+The following table gives the figures of the last clean-clone CI run
+(`.ci/run`, 2033 s on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF
+PASS for the drawn core). Every figure comes from transistors. The amplifier
+core is simulated from its extracted layout (capacitance only, fingers
+merged), and bias, exc, demod and buf from their schematics with junction
+areas and estimated wire loads. None comes from a model. Mismatch rows give
+the range over their samples. noise_extracted comes from the amp_core
+configuration.
 
-| Row | Figure | tt | ss_cold | ff_hot | Limit | Run |
-|---|---|---|---|---|---|---|
-| noise_extracted | noise.vn_nv | 19.27 nV/rtHz | 17.55 nV/rtHz | 22.27 nV/rtHz | at most 25 nV/rtHz | CI, amp_core, extracted core |
-| full_scale | chan.fs_v | 1.7253 V | | | 1.53 V to 1.87 V, tt | CI, extracted core |
-| transimpedance | chan.tz_norm | 1.0125 | 1.1237 | 0.9175 | 0.85 to 1.15 | CI, extracted core |
-| linearity | chan.lin_pct | 0.0014 % FS | 0.0022 % FS | 0.0014 % FS | at most 0.1 % FS | CI, extracted core |
-| supply_current | chan.idd_ua | 100.3 uA | | | at most 120 uA, tt | CI, extracted core |
-| exc_source_node | chan.src_max_v | 1.552 V | 1.550 V | 1.553 V | at most 2 V | CI, extracted core |
-| driven_terminal | chan.drv_max_v | 1.407 V | 1.440 V | 1.381 V | at most 1.9 V | CI, extracted core |
-| dummy_node | chan.dum_max_v | 1.547 V | 1.543 V | 1.549 V | at most 1.85 V | CI, extracted core |
-| electrode_dc | edc.shift_pct | not measured | not measured | not measured | at most 0.05 % FS | CI: stops at 4.2 us, 29.9 us and 217 us |
-| net_dc_current (pending) | netdc.idc_na | 2.15 nA | 4.54 nA | 3.00 nA | at most 10 nA, 10 samples | sim, nominal only |
-| noise | noise.vn_nv | 19.09 nV/rtHz | 17.39 nV/rtHz | 22.04 nV/rtHz | at most 25 nV/rtHz | sim |
-| amplifier_phase_margin | stab.amp_pm_deg | 84.0 deg | 84.9 deg | 85.4 deg | at least 45 deg | sim |
-| cmfb_phase_margin | stab.cmfb_pm_deg | 79.2 deg | 80.9 deg | 78.3 deg | at least 45 deg | sim |
-| bias_phase_margin | stab.vtoi_pm_deg | 75.5 deg | 76.7 deg | 74.2 deg | at least 45 deg | sim |
-| buffer_phase_margin | stab.buf_pm_deg | 63.3 deg | 65.6 deg | 59.3 deg | at least 45 deg | sim |
-| return_loop_417_track | retloop.ret_pm_417_track_deg | 96.8 deg | 97.1 deg | 96.6 deg | at least 45 deg | sim, extracted core |
-| return_loop_417_rest | retloop.ret_pm_417_rest_deg | 126.1 deg | 123.9 deg | 130.4 deg | at least 45 deg | sim, extracted core |
-| return_loop_21k_track | retloop.ret_pm_21k_track_deg | 94.0 deg | 94.1 deg | 94.1 deg | at least 45 deg | sim, extracted core |
-| return_loop_21k_rest | retloop.ret_pm_21k_rest_deg | 124.2 deg | 122.1 deg | 128.5 deg | at least 45 deg | sim, extracted core |
-| startup | startup.settle_us | 0 us | | | at most 200 us | sim |
-| startup_amplifier | startup.amp_dc_mv | 0.71 mV | | | at most 100 mV | sim |
+| Row | Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| noise_extracted | noise.vn_nv | 19.27 nV/rtHz | 17.55 nV/rtHz | 22.27 nV/rtHz | at most 25 nV/rtHz |
+| full_scale | chan.fs_v | 1.725 V | | | 1.53 V to 1.87 V, tt |
+| transimpedance | chan.tz_norm | 1.013 | 1.124 | 0.9175 | 0.85 to 1.15 |
+| supply_current | chan.idd_ua | 100.4 uA | | | at most 120 uA, tt |
+| linearity | chan.lin_pct | 0.0014 % FS | 0.0022 % FS | 0.0014 % FS | at most 0.1 % FS |
+| exc_source_node | chan.src_max_v | 1.551 V | 1.549 V | 1.551 V | at most 2 V |
+| driven_terminal | chan.drv_max_v | 1.407 V | 1.440 V | 1.381 V | at most 1.9 V |
+| dummy_node | chan.dum_max_v | 1.547 V | 1.543 V | 1.548 V | at most 1.85 V |
+| electrode_dc | edc.shift_pct | 0.0037 % FS | 0.0031 % FS | 0.0039 % FS | at most 0.05 % FS |
+| driven_terminal_edc | edc.drv_max_v | 1.602 V | 1.636 V | 1.575 V | at most 1.9 V |
+| dummy_node_edc | edc.dum_max_v | 1.739 V | 1.732 V | 1.740 V | at most 1.85 V |
+| net_dc_current | netdc.idc_na | 1.14 to 3.26 nA | 1.79 to 3.43 nA | 2.06 to 2.81 nA | at most 10 nA, 10 samples |
+| driven_terminal_netdc | netdc.drv_max_v | 1.602 V | 1.636 V | 1.575 V | at most 1.9 V |
+| dummy_node_netdc | netdc.dum_max_v | 1.738 V | 1.732 V | 1.740 V | at most 1.85 V |
+| offset | offset.vos_mv | -0.76 to 0.88 mV (3 sigma) | | | +-1.2 mV, 30 samples at tt |
+| noise | noise.vn_nv | 19.35 nV/rtHz | 17.62 nV/rtHz | 22.35 nV/rtHz | at most 25 nV/rtHz |
+| amplifier_phase_margin | stab.amp_pm_deg | 84.1 deg | 83.8 deg | 84.3 deg | at least 45 deg |
+| cmfb_phase_margin | stab.cmfb_pm_deg | 79.2 deg | 80.4 deg | 78.5 deg | at least 45 deg |
+| bias_phase_margin | stab.vtoi_pm_deg | 75.5 deg | 76.7 deg | 74.2 deg | at least 45 deg |
+| buffer_phase_margin | stab.buf_pm_deg | 63.3 deg | 65.6 deg | 59.3 deg | at least 45 deg |
+| return_loop_417_track | retloop.ret_pm_417_track_deg | 96.8 deg | 97.1 deg | 96.6 deg | at least 45 deg |
+| return_loop_417_rest | retloop.ret_pm_417_rest_deg | 126.1 deg | 123.9 deg | 130.4 deg | at least 45 deg |
+| return_loop_21k_track | retloop.ret_pm_21k_track_deg | 94.0 deg | 94.1 deg | 94.2 deg | at least 45 deg |
+| return_loop_21k_rest | retloop.ret_pm_21k_rest_deg | 124.2 deg | 122.1 deg | 128.5 deg | at least 45 deg |
+| startup | startup.settle_us | 0 us | 0 us | 0 us | at most 200 us |
+| startup_amplifier | startup.amp_dc_mv | 1.89 mV | 0.03 mV | 18.9 mV | at most 100 mV |
 
-The offset row (30 mismatch samples at tt) and the ss_cold and ff_hot
-start-up figures have not been measured on the present channel. In the CI
-run, edc stopped with a time step too small at every corner (in the vdd ramp
-at tt, in the vddd ramp at ss_cold, at the first pol edge at ff_hot), and
-netdc sample 3 at tt stopped in the vddd ramp, so electrode_dc, which the
-first landing met, fails CI until these stops are mended (design notes,
-section 2).
+The stretch rows are printed and gate nothing: net DC current reads up to
+3.43 nA against 2 nA, and noise up to 22.35 nV/rtHz against 15 nV/rtHz.
+The model, the sequencer bench and the flow are not built, so their rows are
+not measured and stand in `signoff/pending`, with the 100 ns bench edges
+and the CI time.
+
+The crossing record and the edc mismatch record of section 2 were made
+before the finger merge wrote pre_layout=0 and sorted its capacitors, with
+the kit's pre-layout fringe estimate on the core's input pair, and have
+not been made again on the present netlist.
 
 The noise figures are `.noise` estimates of the amplifier in its tracking
 phase, loaded by the demodulator and buffer, because ngspice has no periodic
@@ -163,8 +167,8 @@ third and fourth within 0.4 uV. A one-channel run of 2.21 ms takes 60 s to
 time, and reltol stays at 1e-4, because a looser tolerance has not been
 tried at every corner and sample (design notes, section 2). netdc's 120
 one-channel transients (ten samples, four cases, three corners) are about
-half of the CI load. The CI time of the last clean-clone run is given in
-section 1. The two configurations run side by side.
+half of the CI load. The last clean-clone CI run took 2033 s (34 min) on 8 cores, over the
+30 min aim, and is listed in `signoff/pending`. The two configurations run side by side.
 
 ## 5. Status
 
