@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
 MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
-.PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch crossings clean
+.PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch edges crossings clean
 
 all: build
 
@@ -107,17 +107,24 @@ signoff: build
 	$(SIGNOFF) run $(SIGNOFF_CONFIG)
 	$(SIGNOFF) run signoff/amp_core.toml
 
+# A recorded sweep: signoff sim with the given arguments, its output written
+# to doc/runs/NAME.txt under the command and the time, failures too.
+record = mkdir -p doc/runs $(BUILD); status=0; \
+	$(SIGNOFF) sim $(1) --out $(BUILD)/$(2) > $(BUILD)/$(2).log 2>&1 || status=$$?; \
+	{ echo "Command: signoff sim $(1)"; \
+	  echo "Written: $$(date -u '+%Y-%m-%d %H:%M UTC'), exit $$status"; echo; \
+	  cat $(BUILD)/$(2).log; } > doc/runs/$(2).txt; \
+	cat doc/runs/$(2).txt; exit $$status
+
 edc-mismatch: build
 	$(call need,SIGNOFF,signoff)
-	mkdir -p doc/runs
-	mkdir -p $(BUILD)
-	status=0; \
-	$(SIGNOFF) sim sweeps/edc_mismatch.toml edc --corner tt --out $(BUILD)/edc_mismatch \
-	    > $(BUILD)/edc_mismatch.log 2>&1 || status=$$?; \
-	{ echo "Command: signoff sim sweeps/edc_mismatch.toml edc --corner tt"; \
-	  echo "Written: $$(date -u '+%Y-%m-%d %H:%M UTC'), exit $$status"; echo; \
-	  cat $(BUILD)/edc_mismatch.log; } > doc/runs/edc_mismatch.txt; \
-	cat doc/runs/edc_mismatch.txt; exit $$status
+	$(call record,sweeps/edc_mismatch.toml edc --corner tt,edc_mismatch)
+
+# The four netdc cases at the three corners with 10 ns phase edges from
+# analog sources (benches/phases.spice).
+edges: build
+	$(call need,SIGNOFF,signoff)
+	$(call record,sweeps/edges.toml netdc_edges -j 3,edges)
 
 # Each block's shortest bench, chan and noise at the crossing corners. A
 # subset runs with, for example, CROSSING_CORNERS=ss_hot_high

@@ -3,6 +3,7 @@ gleanfront channel at 417 ohm, 5 kohm and 21.3 kohm
 .include ../circuits/gleanfront.spice
 .include cell.spice
 .include logic.spice
+.include drivers.spice
 .include channel.spice
 .include supplies.spice
 

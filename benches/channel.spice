@@ -30,3 +30,30 @@ Xdut    vdd 0 vddd vref ph_p ph_n dum pol rest dem blk ea_p ea_n es_p es_n out_p
 Xcell   ea_p ea_n es_p es_n 0 gf_cell rseg={rseg} rin={rin}
 + dc_ea_p={dc_ea_p} dc_ea_n={dc_ea_n} dc_es_p={dc_es_p} dc_es_n={dc_es_n}
 .ends gf_channel
+
+* ------------------------------------------------------------------------------
+* Phase outputs
+* ------------------------------------------------------------------------------
+* The phases arrive at full swing for the corner's vddd. They are scaled by
+* the core supply that is present, so logic levels fall with vddd as they
+* would from core-supply cells, and routed to the analog blocks. Both phase
+* drivers (drivers.spice and phases.spice) end here.
+.subckt gf_phase_out vddd a_ph_p a_ph_n a_dum a_pol a_rest a_dem a_blk
++ ph_p ph_n dum pol rest dem blk
+Bph_p    o_ph_p 0 v = v(a_ph_p) * v(vddd) / {vddd}
+Bph_n    o_ph_n 0 v = v(a_ph_n) * v(vddd) / {vddd}
+Bdum     o_dum  0 v = v(a_dum)  * v(vddd) / {vddd}
+Bpol     o_pol  0 v = v(a_pol)  * v(vddd) / {vddd}
+Brest    o_rest 0 v = v(a_rest) * v(vddd) / {vddd}
+Bdem     o_dem  0 v = v(a_dem)  * v(vddd) / {vddd}
+Bblk     o_blk  0 v = v(a_blk)  * v(vddd) / {vddd}
+
+* routing
+Rph_p    o_ph_p ph_p 2k
+Rph_n    o_ph_n ph_n 2k
+Rdum     o_dum  dum  2k
+Rpol     o_pol  pol  2k
+Rrest    o_rest rest 2k
+Rdem     o_dem  dem  2k
+Rblk     o_blk  blk  2k
+.ends gf_phase_out

@@ -3,6 +3,7 @@ gleanfront output shift under electrode DC
 .include ../circuits/gleanfront.spice
 .include cell.spice
 .include logic.spice
+.include drivers.spice
 .include channel.spice
 .include supplies.spice
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-* logic.spice  cosimulated phase sequencer and its output drivers
+* logic.spice  cosimulated phase sequencer
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -30,40 +30,8 @@ Arun4    [q_dem rst_n]   d_dem   gf_and
 .ends gf_sequencer
 
 * ------------------------------------------------------------------------------
-* Output drivers
-* ------------------------------------------------------------------------------
-.subckt gf_drivers vddd vss d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk
-+ ph_p ph_n dum pol rest dem blk
-Abridge  [d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk] [a_ph_p a_ph_n a_dum a_pol a_rest a_dem a_blk] gf_bridge
-
-* The bridge swings to the corner's vddd. The drivers scale it by the core
-* supply that is present, so logic levels fall with vddd as they would from
-* core-supply cells.
-Bph_p    o_ph_p 0 v = v(a_ph_p) * v(vddd) / {vddd}
-Bph_n    o_ph_n 0 v = v(a_ph_n) * v(vddd) / {vddd}
-Bdum     o_dum  0 v = v(a_dum)  * v(vddd) / {vddd}
-Bpol     o_pol  0 v = v(a_pol)  * v(vddd) / {vddd}
-Brest    o_rest 0 v = v(a_rest) * v(vddd) / {vddd}
-Bdem     o_dem  0 v = v(a_dem)  * v(vddd) / {vddd}
-Bblk     o_blk  0 v = v(a_blk)  * v(vddd) / {vddd}
-
-* routing to the analog blocks
-Rph_p    o_ph_p ph_p 2k
-Rph_n    o_ph_n ph_n 2k
-Rdum     o_dum  dum  2k
-Rpol     o_pol  pol  2k
-Rrest    o_rest rest 2k
-Rdem     o_dem  dem  2k
-Rblk     o_blk  blk  2k
-.ends gf_drivers
-
-* ------------------------------------------------------------------------------
 * Models
 * ------------------------------------------------------------------------------
-* The bridges give 100 ns edges. With 10 ns or 30 ns edges every channel
-* deck that holds the demodulator or the buffer stops with a time step too
-* small at the start of some bridge edge, at delta = delmin, even with every
-* exc edge static. The cause is not isolated yet.
 * The sequencer's outputs leave 2 us after each clock edge, which is more
 * than the largest analog step. d_cosim then never has to cut back a step that it has
 * already run Icarus through, which Icarus can't undo.
@@ -73,4 +41,3 @@ Rblk     o_blk  blk  2k
 .model gf_inverter    d_inverter
 .model gf_or          d_or
 .model gf_and         d_and
-.model gf_bridge      dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=100n t_fall=100n

@@ -3,6 +3,7 @@ gleanfront net DC cell current under drive-pair DC
 .include ../circuits/gleanfront.spice
 .include cell.spice
 .include logic.spice
+.include drivers.spice
 .include channel.spice
 .include supplies.spice
 

@@ -3,6 +3,7 @@ gleanfront demodulated offset with the inner segment shorted
 .include ../circuits/gleanfront.spice
 .include cell.spice
 .include logic.spice
+.include drivers.spice
 .include channel.spice
 .include supplies.spice
 

@@ -3,6 +3,7 @@ gleanfront start-up from a cold supply with sense-pair DC
 .include ../circuits/gleanfront.spice
 .include cell.spice
 .include logic.spice
+.include drivers.spice
 .include channel.spice
 
 * ------------------------------------------------------------------------------

@@ -213,15 +213,28 @@ circuits. They are recorded because each one shaped the benches.
    * - "Timestep too small" at the start of a bridge edge, with delta cut
        to delmin at the edge itself, in every channel deck with 10 ns or
        30 ns bridge edges.
-     - Not isolated. It stays with every exc edge static and with the
-       demodulator controls static, and it went away only when both the
-       demodulator and the buffer were taken out. Neither a larger
-       decoupling capacitor, Gear integration, a damped trapezoidal rule
-       (xmu), a higher iteration limit, gmin, rshunt, minbreak, split
-       bridges, another cosimulation delay nor stronger demodulator
-       shifters removed it.
-     - Bridge edges stay at 100 ns, which ran a whole 4.2 ms channel at
-       tt. The plain supply ramps and the 0.5 us largest step hold.
+     - The bridge path of ngspice's event-driven simulation, not the
+       circuit. With ngdebug set, the whole solution turns to NaN at the
+       first analog step of the bridge edge (ngspice names vdd, the first
+       node that no source fixes). It stays with a 1 ns RC between the
+       bridges and the channel, with real_to_v in place of dac_bridge,
+       without the vddd scaling of the drivers, with gate delays of 1 ps or
+       50 ns, with cell capacitors a thousand times smaller, with KLU and
+       with trtol 7, as it stayed earlier with more decoupling, Gear, xmu,
+       a higher iteration limit, gmin, rshunt and minbreak. The same channel
+       with the same phase table from analog pulse sources with 10 ns edges
+       ran 2.21 ms at tt, ss_cold and ff_hot, even at a 0.5 us largest step
+       (417 ohm at +200 mV and 21.3 kohm at -200 mV). A vdd source of
+       10 mohm instead of 1 ohm also let a tt run through 0.7 ms, but the
+       bench cell fixes 1 ohm.
+     - The sign-off benches keep 100 ns bridge edges. ``make edges`` runs
+       the four netdc cases at the three corners with the 10 ns analog
+       phases (benches/phases.spice in place of benches/drivers.spice) and
+       records them in doc/runs/edges.txt: net DC 1.09 nA to 2.63 nA, the
+       highest driven terminal 1.64 V and the highest dummy node 1.74 V, all
+       met. The same net DC case read 2.7 nA and 1.35 nA at tt at 0.5 us
+       and 0.25 us largest steps, so the step size moves this figure by
+       about 1 nA.
    * - The retloop bench finds no operating point at tt. The first deck
        stopped at once on an undefined amp, and its transient operating
        point stopped with a time step too small.
@@ -334,7 +347,10 @@ circuits. They are recorded because each one shaped the benches.
        (the shaper's width set to 55 mV of the ramp) stopped a one-channel
        deck with a time step too small at 1.209 ms, at a bridge edge, on
        the channel's vdd.
-     - Not isolated, as the 10 ns dac_bridge edges above.
+     - The bridge path, as for the 10 ns dac_bridge edges above: the shaped
+       edge still follows a bridge output that moves during the analog
+       steps. With a 50 mV width it stopped five of six netdc decks (two
+       cases at each of the three corners) at a 0.5 us largest step.
      - Bridge edges stay at 100 ns.
    * - netdc at ff_hot stopped with a time step too small in five of ten
        mismatch samples, at 232.47 us or 1232.47 us (the start of a dem
@@ -347,6 +363,19 @@ circuits. They are recorded because each one shaped the benches.
      - netdc takes a largest step of 0.25 us, with which the failing samples
        2 and 6 ran to the end. It measures nanoamperes against the 10 uA
        excitation, so the finer step also serves its accuracy.
+   * - The net DC figure moves with the largest step. At tt, 417 ohm and
+       +200 mV it read 1.35 nA at 0.25 us and -0.02 nA at 0.125 us with the
+       bridged phases, and 2.70 nA, 1.09 nA and -0.63 nA at 0.5 us, 0.25 us
+       and 0.125 us with the 10 ns analog phases. At 21.3 kohm and -200 mV
+       the bridged case read 1.67 nA and 1.64 nA at 0.25 us and 0.125 us.
+     - A 10 uA square wave averaged to nanoamperes is sensitive to where the
+       time points fall around each edge: 1 nA is the charge of 10 uA for
+       100 ns in a 1 ms period. At 417 ohm the driven terminal and the
+       dummy load settle within a few steps of each edge.
+     - netdc stays at 0.25 us, which CI's time allows. Figures are read as
+       carrying about +-2 nA of numerical error, which leaves the 10 nA row
+       met with margin (at most 3.4 nA), while the 2 nA stretch row is
+       inside that error.
    * - The CI run found no operating point for retloop at ss_cold ("Transient
        op failed, timestep too small"), where the same bench on signoff's
        own per-finger extraction had passed at every corner.

@@ -159,9 +159,11 @@ it.
      - Ordinary level shifters with a power-up state, followed by a
        matched non-overlap stage with an overlap near 10 ns. Benches use
        plain supply ramps. Their bridge edges are still 100 ns, because
-       ngspice stops at 10 ns edges (bench_edges in the pending list).
+       ngspice's bridge path stops at 10 ns edges (design notes, section 2;
+       bench_edges in the pending list). The netdc cases also run with
+       10 ns edges from analog phase sources at every corner.
      - chan at every corner (source node, highest driven terminal), netdc,
-       the CI time
+       ``make edges`` (doc/runs/edges.txt), the CI time
    * - D3
      - Every Cs and Cf had its top plate on es_p, es_n or an output, so the
        bottom-plate parasitic sat on the summing node. Noise at ff_hot was

@@ -2,14 +2,17 @@
 # ==============================================================================
 # channel_runs.tcl  one transient for each channel of a bench
 # ==============================================================================
-# Usage: tclsh scripts/channel_runs.tcl BENCH
+# Usage: tclsh scripts/channel_runs.tcl BENCH ?-drivers FILE?
 # Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST set. Each case of the bench runs benches/BENCH.sp alone in
 # its own folder, one after the other, and the case logs are joined into
 # run.log for post.tcl. Any failed run stops the bench with exit 1.
+# -drivers puts another file of the benches folder in place of drivers.spice,
+# such as phases.spice for the 10 ns edges of doc/runs/edges.txt.
 
 namespace eval runs {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable drivers drivers.spice
 
     # Cases of each bench, with the values of the deck's @key@ fields
     variable cases [dict create \
@@ -44,10 +47,14 @@ proc runs::read_text {path} {
 # beside the bench and the sequencer model names its file under $ROOT.
 proc runs::expand {path} {
     variable root
+    variable drivers
     set lines {}
     foreach line [split [read_text $path] \n] {
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]} {
             set name [string trim $name {"'}]
+            if {[file tail $name] eq "drivers.spice"} {
+                set name [file join [file dirname $name] $drivers]
+            }
             lappend lines {*}[expand [file join [file dirname $path] $name]]
         } else {
             lappend lines [string map [list {$ROOT} $root] $line]
@@ -132,8 +139,10 @@ proc runs::main {bench} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "channel_runs.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: channel_runs.tcl BENCH"
+    if {[llength $argv] == 3 && [lindex $argv 1] eq "-drivers"} {
+        set runs::drivers [lindex $argv 2]
+    } elseif {[llength $argv] != 1} {
+        puts stderr "usage: channel_runs.tcl BENCH ?-drivers FILE?"
         exit 2
     }
     if {[catch {runs::main [lindex $argv 0]} message]} {

@@ -8,8 +8,9 @@
 # Here fingers on the same nets and of the same size become one device with
 # ng fingers, w their total and the areas and perimeters of each node summed.
 # Magic writes the wiring capacitors in an order that changes from one
-# extraction to the next, and the order of the matrix decided whether the
-# retloop operating point converged at ss_cold, so they are written sorted.
+# extraction to the next, so they are written sorted and renumbered, and the
+# same layout always gives the same netlist (the order of the matrix once
+# decided whether a marginal operating point converged).
 # pre_layout=0 turns off the kit's estimate of wiring fringe and overlap,
 # which the extraction supplies.
 # Every other line is copied unchanged.
@@ -29,7 +30,6 @@ proc number {text} {
 proc merge {lines} {
     set out {}
     set groups [dict create]
-    set order {}
     set capacitors {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]

@@ -115,25 +115,11 @@ proc probe_point {frequency gain ratio} {
     return [list [list [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]] $i]
 }
 
-proc write_probe_files {folder gain ratio {name loop}} {
-    file mkdir $folder
-    set voltage [open [file join $folder ${name}_v.dat] w]
-    set current [open [file join $folder ${name}_i.dat] w]
-    for {set point 0} {$point <= 280} {incr point} {
-        set frequency [expr {10.0 ** (1.0 + $point / 40.0)}]
-        lassign [probe_point $frequency $gain $ratio] x i
-        puts $voltage [format "%.10e %.10e %.10e %.10e %.10e %.10e" $frequency {*}$x $frequency 1.0 0.0]
-        puts $current [format "%.10e %.10e %.10e" $frequency {*}$i]
-    }
-    close $voltage
-    close $current
-}
-
-# The same loop broken at two nodes in common mode, with unequal sides whose
-# sums are those of the one-node break: x_p = 1.4 x, x_n = 0.6 x,
-# y_p = 1.3, y_n = 0.7, i_p = i + 0.3, i_n = i - 0.3. Either side alone
-# reads another loop gain.
-proc write_pair_probe_files {folder gain ratio name} {
+# Probe files of the loop broken at one node, or with pair 1 at two nodes in
+# common mode, with unequal sides whose sums are those of the one-node break:
+# x_p = 1.4 x, x_n = 0.6 x, y_p = 1.3, y_n = 0.7, i_p = i + 0.3,
+# i_n = i - 0.3. Either side alone reads another loop gain.
+proc write_probe_files {folder gain ratio {name loop} {pair 0}} {
     file mkdir $folder
     set voltage [open [file join $folder ${name}_v.dat] w]
     set current [open [file join $folder ${name}_i.dat] w]
@@ -142,11 +128,25 @@ proc write_pair_probe_files {folder gain ratio name} {
         lassign [probe_point $frequency $gain $ratio] x i
         lassign $x x_re x_im
         lassign $i i_re i_im
-        puts $voltage [format "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e" \
-            $frequency [expr {1.4 * $x_re}] [expr {1.4 * $x_im}] $frequency 1.3 0.0 \
-            $frequency [expr {0.6 * $x_re}] [expr {0.6 * $x_im}] $frequency 0.7 0.0]
-        puts $current [format "%.10e %.10e %.10e %.10e %.10e %.10e" \
-            $frequency [expr {$i_re + 0.3}] $i_im $frequency [expr {$i_re - 0.3}] $i_im]
+        if {$pair} {
+            set v_rows [list [list [expr {1.4 * $x_re}] [expr {1.4 * $x_im}] 1.3] \
+                             [list [expr {0.6 * $x_re}] [expr {0.6 * $x_im}] 0.7]]
+            set i_rows [list [list [expr {$i_re + 0.3}] $i_im] [list [expr {$i_re - 0.3}] $i_im]]
+        } else {
+            set v_rows [list [list $x_re $x_im 1.0]]
+            set i_rows [list [list $i_re $i_im]]
+        }
+        set v_line {}
+        foreach row $v_rows {
+            lassign $row re im y
+            lappend v_line $frequency $re $im $frequency $y 0.0
+        }
+        set i_line {}
+        foreach row $i_rows {
+            lappend i_line $frequency {*}$row
+        }
+        puts $voltage [join [lmap value $v_line {format %.10e $value}]]
+        puts $current [join [lmap value $i_line {format %.10e $value}]]
     }
     close $voltage
     close $current
@@ -184,7 +184,7 @@ test loop-ngspice {an ideal two-pole loop in ngspice gives its exact margin} -bo
 test loop-pair-synthetic {a loop broken at two unequal nodes gives its exact margin from both} -body {
     set folder [file join $root build tests loop_pair_synthetic]
     file delete -force $folder
-    write_pair_probe_files $folder 1100.0 0.1 loop
+    write_probe_files $folder 1100.0 0.1 loop 1
     lassign [figures::probe_pair_loop_gain [file join $folder loop_v.dat] [file join $folder loop_i.dat]] frequencies gains
     near [figures::phase_margin $frequencies $gains] [two_pole_margin 1000.0] 0.2
 } -result 1
@@ -206,7 +206,7 @@ test loop-pair-one-side {a one-sided voltage file is an error} -body {
 test loop-pair-frequencies {sides on different frequencies are an error} -body {
     set folder [file join $root build tests loop_pair_frequencies]
     file delete -force $folder
-    write_pair_probe_files $folder 1100.0 0.1 loop
+    write_probe_files $folder 1100.0 0.1 loop 1
     set channel [open [file join $folder loop_i.dat] r]
     set text [read $channel]
     close $channel
@@ -284,7 +284,7 @@ proc write_return_loops {folder} {
     file delete -force $folder
     file copy [file join $::cases retloop_known] $folder
     foreach {case gain} {417_track 1000.0 417_rest 300.0 21k_track 3000.0 21k_rest 100.0} {
-        write_pair_probe_files $folder $gain 0.1 ret_$case
+        write_probe_files $folder $gain 0.1 ret_$case 1
     }
 }
 
@@ -436,6 +436,23 @@ test runs-stopped {a transient that stopped voids the bench} -body {
 test runs-no-log {a case without its log voids the bench} -body {
     runs::join_logs [file join $cases runs_logs] {417_0 417_eap}
 } -returnCodes error -result {case 417_eap left no log}
+
+test runs-drivers {the bridged drivers stand in a deck unless others are given} -body {
+    set bridged [runs::deck [file join $cases runs_drivers bench.sp] 417_0 {} H N]
+    set runs::drivers phases.spice
+    set analog [runs::deck [file join $cases runs_drivers bench.sp] 417_0 {} H N]
+    list [regexp {Abridge} $bridged] [regexp {Vpulse} $bridged] \
+         [regexp {Abridge} $analog] [regexp {Vpulse} $analog]
+} -cleanup {
+    set runs::drivers drivers.spice
+} -result {1 0 0 1}
+
+test runs-drivers-missing {a driver file that is not there stops the run} -body {
+    set runs::drivers nodrivers.spice
+    runs::deck [file join $cases runs_drivers bench.sp] 417_0 {} H N
+} -cleanup {
+    set runs::drivers drivers.spice
+} -returnCodes error -match glob -result {couldn't open *nodrivers.spice*}
 
 test runs-unknown {a bench without cases is refused} -body {
     runs::main chan

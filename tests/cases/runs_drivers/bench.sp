@@ -1,0 +1,3 @@
+drivers bench
+.include drivers.spice
+.end

@@ -1,0 +1,1 @@
+Vpulse analog

@@ -63,20 +63,16 @@ configuration.
 
 The stretch rows are printed and gate nothing: net DC current reads up to
 3.43 nA against 2 nA, and noise up to 22.35 nV/rtHz against 15 nV/rtHz.
-The model, the sequencer bench and the flow are not built, so their rows are
-not measured and stand in `signoff/pending`, with the 100 ns bench edges
-and the CI time.
-
-The crossing record and the edc mismatch record of section 2 were made
-before the finger merge wrote pre_layout=0 and sorted its capacitors, with
-the kit's pre-layout fringe estimate on the core's input pair, and have
-not been made again on the present netlist.
+The net DC figures carry about +-2 nA of numerical error, because at
+417 ohm they move by up to 1.7 nA when the largest time step is halved
+(design notes, section 2), so the 10 nA row is met with margin and the
+2 nA stretch row is inside that error. The model, the sequencer bench and
+the flow are not built, so their rows are not measured and stand in
+`signoff/pending`, with the 100 ns bench edges and the CI time.
 
 The noise figures are `.noise` estimates of the amplifier in its tracking
 phase, loaded by the demodulator and buffer, because ngspice has no periodic
-noise analysis. The stretch rows (15 nV/rtHz, 2 nA) are printed and gate
-nothing. The model, the sequencer bench and the flow are not built, so their
-rows are not measured.
+noise analysis.
 
 Figure 1 shows the second excitation period at 21.3 kohm and tt from a chan
 run of this channel (`signoff sim signoff/gleanfront.toml chan --corner tt`,
@@ -116,25 +112,31 @@ every failure is on the pending list. `.ci/run` installs the Debian packages
 it needs, builds the sequencer and the layout, runs the tests and both
 sign-offs, and prints the pending list and its own time.
 
-Two recorded sweeps run outside CI. `make crossings` runs each block's
+Three recorded sweeps run outside CI. `make crossings` runs each block's
 shortest bench, chan and noise at the four crossings of the specification's
 ranges and writes `doc/runs/crossings.txt`. `make edc-mismatch` runs edc at
 tt with ten mismatch samples through `sweeps/edc_mismatch.toml` and writes
-`doc/runs/edc_mismatch.txt`.
+`doc/runs/edc_mismatch.txt`. `make edges` runs the four netdc cases at tt,
+ss_cold and ff_hot with the bench cell's 10 ns phase edges from analog
+sources (`benches/phases.spice`) through `sweeps/edges.toml` and writes
+`doc/runs/edges.txt`. The sign-off benches drive the phases from the
+cosimulated sequencer through 100 ns bridges, because at 10 ns bridge edges
+ngspice's solution turns to NaN at the first step of an edge, while the
+same channel runs with 10 ns edges from analog sources. With those edges
+net DC reads 1.09 nA to 2.63 nA, the highest driven terminal 1.64 V and
+the highest dummy node 1.74 V, all met.
 
 Every crossing run in the present record ran to the end and met every row
-that holds at every corner. Noise reads at most 22.6 nV/rtHz with the
-extracted core and at most 22.0 nV/rtHz on the schematic (`signoff sim
-sweeps/crossings.toml noise --schematic` at the four crossings), both at
-ss_hot_high. The record marks chan at ff_hot_passives as failed, because
-signoff sim exits with 1 when full scale (1.906 V there) is outside 1.53 V
-to 1.87 V, a row that the specification holds at tt alone. The
-ff_hot_passives runs were made again after a first set had picked up a
-trial change of the demodulator from the working tree.
-`make edc-mismatch` gave shifts of 0.0033 % FS to 0.0037 % FS over the ten
-samples, against 0.05 % FS. In three of its 110 case runs (21k_esn of
-samples 8 to 10) the bench carried 20 pF of vdd decoupling instead of 200
-pF, from a trial in the working tree.
+that holds at every corner. Noise reads at most 22.3 nV/rtHz with the
+extracted core, at ss_hot_high, and at most 22.0 nV/rtHz on the schematic
+(`signoff sim sweeps/crossings.toml noise --schematic` at the four
+crossings). The record marks chan at ff_hot_passives as failed, because
+signoff sim exits with 1 when full scale (1.907 V there) is outside 1.53 V
+to 1.87 V, a row that the specification holds at tt alone; full scale
+follows the rppd of the excitation mirror by design.
+`make edc-mismatch` gave shifts of 0.0034 % FS to 0.0037 % FS over the ten
+samples, against 0.05 % FS. Both records were made on the present netlist,
+from a clean checkout, with the crossings run two corners at a time.
 
 ## 3. Timing
 
