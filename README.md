@@ -24,7 +24,7 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 ## 1. Results
 
 The following table gives the figures of the last clean-clone CI run
-(`.ci/run`, 2033 s on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF
+(`.ci/run`, 1930 s on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF
 PASS for the drawn core). Every figure comes from transistors. The amplifier
 core is simulated from its extracted layout (capacitance only, fingers
 merged), and bias, exc, demod and buf from their schematics with junction
@@ -167,10 +167,12 @@ periods) and measure the second period, which at 21.3 kohm agreed with the
 third and fourth within 0.4 uV. A one-channel run of 2.21 ms takes 60 s to
 100 s with all cores busy. The load of ngspice's models is 81 % of that
 time, and reltol stays at 1e-4, because a looser tolerance has not been
-tried at every corner and sample (design notes, section 2). netdc's 120
-one-channel transients (ten samples, four cases, three corners) are about
-half of the CI load. The last clean-clone CI run took 2033 s (34 min) on 8 cores, over the
-30 min aim, and is listed in `signoff/pending`. The two configurations run side by side.
+tried at every corner and sample (design notes, section 2). netdc's 132
+one-channel transients (four cases for the nominal run and each of ten
+samples at three corners) took 144 of the 234 core-minutes of the channel's
+benches in the last clean-clone CI run, which took 1930 s (32 min) on
+8 cores, over the 30 min aim, and is listed in `signoff/pending`. The two
+configurations run side by side.
 
 ## 5. Status
 
