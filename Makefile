@@ -36,10 +36,10 @@ $(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
+$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -I tests/rtl -o $@ rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
 
 # ------------------------------------------------------------------------------
 # Drawn amplifier core
@@ -94,7 +94,17 @@ test-rtl: $(BUILD)/rtl/gf_seq_en_tb.vvp
 	$(VVP) -n $< | tee $(BUILD)/rtl/gf_seq_en_tb.log
 	grep -q '^PASS gf_seq_en_tb' $(BUILD)/rtl/gf_seq_en_tb.log
 
-test-scripts:
+# The sequencer's outputs tick by tick, which the tests hold the analog
+# phases of benches/phases.spice to.
+$(BUILD)/rtl/gf_seq_dump.txt: rtl/gf_seq.sv tests/rtl/gf_seq_dump_tb.sv tests/rtl/gf_seq_harness.svh
+	$(call need,IVERILOG,iverilog)
+	$(call need,VVP,vvp)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -I tests/rtl -o $(BUILD)/rtl/gf_seq_dump_tb.vvp rtl/gf_seq.sv tests/rtl/gf_seq_dump_tb.sv
+	rm -f $@
+	$(VVP) -n $(BUILD)/rtl/gf_seq_dump_tb.vvp +out=$@
+
+test-scripts: $(BUILD)/rtl/gf_seq_dump.txt
 	$(call need,TCLSH,tclsh)
 	$(call need,NGSPICE,ngspice)
 	$(TCLSH) tests/scripts/all.tcl

@@ -12,7 +12,9 @@
 * clock edge at 207.03125 us, the sequencer's outputs leave 2 us later and
 * the idle gates add 1 ns, so count c starts at t0 + c T with
 * t0 = 209.03225 us and T = 7.8125 us. Each high time is its tick count
-* times T less one 10 ns edge.
+* times T less one 10 ns edge. make test reads every source at the middle
+* of each tick of two periods and in reset and holds it to the sequencer's
+* RTL (tests/rtl/gf_seq_dump_tb.sv).
 .subckt gf_drivers vddd vss d_ph_p d_ph_n d_dum d_pol d_rest d_dem d_blk
 + ph_p ph_n dum pol rest dem blk
 Vph_p    s_ph_p 0 pulse(0 {vddd} 224.65725u 10n 10n 484.365u 1m)      $ c = 2 to 63

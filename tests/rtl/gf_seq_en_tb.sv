@@ -5,14 +5,9 @@
 
 module gf_seq_en_tb;
 
-    logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b0;
-    logic ph_p, ph_n, dum, pol, rest, dem, blk;
-
-    gf_seq dut (.clk, .rst_n, .en, .ph_p, .ph_n, .dum, .pol, .rest, .dem, .blk);
-
-    always #3906.25 clk = ~clk;
+`include "gf_seq_harness.svh"
 
     int failures = 0;
     int checks   = 0;

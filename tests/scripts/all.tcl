@@ -459,6 +459,138 @@ test runs-unknown {a bench without cases is refused} -body {
 } -returnCodes error -result {no cases for bench chan}
 
 # ------------------------------------------------------------------------------
+# Analog phases of the 10 ns edge runs against the sequencer
+# ------------------------------------------------------------------------------
+# benches/phases.spice writes the sequencer's table out as pulse sources.
+# Each source is read at the middle of every tick of two periods and in
+# reset, and compared with the RTL's outputs after the same clock edges
+# (build/rtl/gf_seq_dump.txt, from tests/rtl/gf_seq_dump_tb.sv). t0 and T
+# are the timing that phases.spice states.
+namespace eval phases {
+    variable names {ph_p ph_n dum pol rest dem blk}
+    variable t0 209.03225e-6
+    variable tick 7.8125e-6
+}
+
+# A number of a source, in units of vddd where it names it
+proc phases::number {text} {
+    if {$text eq "vddd"} { return 1.0 }
+    if {![regexp {^([-+0-9.eE]+)([unm]?)$} $text -> value suffix]
+        || ![string is double -strict $value]} {
+        error "not a number: $text"
+    }
+    return [expr {$value * [dict get {"" 1.0 u 1e-6 n 1e-9 m 1e-3} $suffix]}]
+}
+
+# Every V line of a phase file as name -> {pulse|pwl numbers}
+proc phases::read_sources {path} {
+    variable names
+    set sources [dict create]
+    foreach line [split [runs::read_text $path] \n] {
+        if {![string match {V*} $line]} continue
+        if {![regexp {^V\w+\s+s_(\w+)\s+0\s+(pulse|pwl)\(([^)]*)\)} $line -> name kind values]} {
+            error "not a phase source: $line"
+        }
+        dict set sources $name [list $kind [lmap value $values {number $value}]]
+    }
+    foreach name $names {
+        if {![dict exists $sources $name]} { error "no source for $name in $path" }
+    }
+    return $sources
+}
+
+# Level (0 or 1) of one source at time t
+proc phases::level {source t} {
+    lassign $source kind values
+    if {$kind eq "pulse"} {
+        lassign $values v1 v2 delay rise fall width period
+        if {$t < $delay} {
+            set v $v1
+        } else {
+            set phase [expr {fmod($t - $delay, $period)}]
+            if {$phase < $rise} {
+                set v [expr {$v1 + ($v2 - $v1) * $phase / $rise}]
+            } elseif {$phase < $rise + $width} {
+                set v $v2
+            } elseif {$phase < $rise + $width + $fall} {
+                set v [expr {$v2 + ($v1 - $v2) * ($phase - $rise - $width) / $fall}]
+            } else {
+                set v $v1
+            }
+        }
+    } else {
+        set v [lindex $values 1]
+        foreach {time value} $values {
+            if {$time <= $t} { set v $value }
+        }
+    }
+    return [expr {$v > 0.5 ? 1 : 0}]
+}
+
+# Mismatches between a phase file and a sequencer dump, as a list of text
+proc phases::compare {spice dump} {
+    variable names
+    variable t0
+    variable tick
+    set sources [read_sources $spice]
+    set mismatches {}
+    set rows 0
+    foreach line [split [string trim [runs::read_text $dump]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 8 || [lsearch -not -regexp [lrange $words 1 end] {^[01]$}] >= 0} {
+            error "not a sequencer row: $line"
+        }
+        set label [lindex $words 0]
+        if {$label eq "idle"} {
+            set t [expr {$t0 - $tick / 2.0}]
+        } elseif {[string is integer -strict $label]} {
+            set t [expr {$t0 + ($label + 0.5) * $tick}]
+        } else {
+            error "not a sequencer row: $line"
+        }
+        incr rows
+        foreach name $names rtl [lrange $words 1 end] {
+            set analog [level [dict get $sources $name] $t]
+            if {$analog != $rtl} {
+                lappend mismatches "$name at $label: source $analog, sequencer $rtl"
+            }
+        }
+    }
+    if {$rows < 257} {
+        error "sequencer dump of $rows rows, 257 expected"
+    }
+    return $mismatches
+}
+
+test phases-level {a pulse and a pwl read at known times} -body {
+    set pulse {pulse {0.0 1.0 10e-6 1e-8 1e-8 5e-6 20e-6}}
+    set pwl {pwl {0.0 1.0 5e-6 1.0 5.01e-6 0.0}}
+    list [phases::level $pulse 9e-6] [phases::level $pulse 12e-6] \
+         [phases::level $pulse 16e-6] [phases::level $pulse 32e-6] \
+         [phases::level $pwl 4e-6] [phases::level $pwl 6e-6]
+} -result {0 1 0 1 1 0}
+
+test phases-table {the analog phases follow the sequencer through two periods} -body {
+    phases::compare [file join $root benches phases.spice] [file join $root build rtl gf_seq_dump.txt]
+} -result {}
+
+test phases-shifted {a phase one tick late is found} -body {
+    phases::compare [file join $cases phases_late_dem.spice] [file join $root build rtl gf_seq_dump.txt]
+} -result {{dem at 3: source 0, sequencer 1} {dem at 67: source 1, sequencer 0} {dem at 131: source 0, sequencer 1} {dem at 195: source 1, sequencer 0}}
+
+test phases-garbled {a source that can't be read stops the check} -body {
+    phases::read_sources [file join $cases phases_garbled.spice]
+} -returnCodes error -match glob -result {not a phase source: Vdem*}
+
+test phases-garbled-dump {a sequencer row that can't be read stops the check} -body {
+    phases::compare [file join $root benches phases.spice] [file join $cases seq_dump_garbled.txt]
+} -returnCodes error -result {not a sequencer row: 1 0 0 1 x 0 0 1}
+
+test phases-no-dump {a missing sequencer dump stops the check} -body {
+    phases::compare [file join $root benches phases.spice] [file join $cases no_dump.txt]
+} -returnCodes error -match glob -result {couldn't open *no_dump.txt*}
+
+# ------------------------------------------------------------------------------
 # Finger merge of the extracted core
 # ------------------------------------------------------------------------------
 proc merge_case {case} {

@@ -119,7 +119,11 @@ tt with ten mismatch samples through `sweeps/edc_mismatch.toml` and writes
 `doc/runs/edc_mismatch.txt`. `make edges` runs the four netdc cases at tt,
 ss_cold and ff_hot with the bench cell's 10 ns phase edges from analog
 sources (`benches/phases.spice`) through `sweeps/edges.toml` and writes
-`doc/runs/edges.txt`. The sign-off benches drive the phases from the
+`doc/runs/edges.txt`. `make test` holds those analog phases to the
+sequencer's RTL at every tick of two periods and in reset. Run against
+the bridged netdc deck at tt, every phase edge of the first period came
+45 ns to 47 ns earlier, where the 10 ns edge crosses mid-level before the
+100 ns one. The sign-off benches drive the phases from the
 cosimulated sequencer through 100 ns bridges, because at 10 ns bridge edges
 ngspice's solution turns to NaN at the first step of an edge, while the
 same channel runs with 10 ns edges from analog sources. With those edges
