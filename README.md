@@ -24,7 +24,7 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 ## 1. Results
 
 The following table gives the figures of the last clean-clone CI run
-(`.ci/run`, 1930 s on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF
+(`.ci/run`, 1934 s on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF
 PASS for the drawn core). Every figure comes from transistors. The amplifier
 core is simulated from its extracted layout (capacitance only, fingers
 merged), and bias, exc, demod and buf from their schematics with junction
@@ -65,7 +65,8 @@ The stretch rows are printed and gate nothing: net DC current reads up to
 3.43 nA against 2 nA, and noise up to 22.35 nV/rtHz against 15 nV/rtHz.
 The net DC figures carry about +-2 nA of numerical error, because at
 417 ohm they move by up to 1.7 nA when the largest time step is halved
-(design notes, section 2), so the 10 nA row is met with margin and the
+(one-off runs of the netdc decks at tt made for this check, transistors
+with the extracted core; design notes, section 2), so the 10 nA row is met with margin and the
 2 nA stretch row is inside that error. The model, the sequencer bench and
 the flow are not built, so their rows are not measured and stand in
 `signoff/pending`, with the 100 ns bench edges and the CI time.
@@ -120,10 +121,13 @@ tt with ten mismatch samples through `sweeps/edc_mismatch.toml` and writes
 ss_cold and ff_hot with the bench cell's 10 ns phase edges from analog
 sources (`benches/phases.spice`) through `sweeps/edges.toml` and writes
 `doc/runs/edges.txt`. `make test` holds those analog phases to the
-sequencer's RTL at every tick of two periods and in reset. Run against
-the bridged netdc deck at tt, every phase edge of the first period came
-45 ns to 47 ns earlier, where the 10 ns edge crosses mid-level before the
-100 ns one. The sign-off benches drive the phases from the
+sequencer's RTL at every tick of two periods and in reset. In one
+1.25 ms run of the netdc case at 417 ohm and +200 mV at tt with each
+driver file (transistors, extracted core; a run made for the design
+review, not a make target), every phase edge of the first period crossed
+mid-level 45 ns to 47 ns earlier with the analog phases than with the
+bridges, as a 10 ns edge does against a 100 ns one, and the output over
+the first period agreed. The sign-off benches drive the phases from the
 cosimulated sequencer through 100 ns bridges, because at 10 ns bridge edges
 ngspice's solution turns to NaN at the first step of an edge, while the
 same channel runs with 10 ns edges from analog sources. With those edges
@@ -173,8 +177,8 @@ third and fourth within 0.4 uV. A one-channel run of 2.21 ms takes 60 s to
 time, and reltol stays at 1e-4, because a looser tolerance has not been
 tried at every corner and sample (design notes, section 2). netdc's 132
 one-channel transients (four cases for the nominal run and each of ten
-samples at three corners) took 144 of the 234 core-minutes of the channel's
-benches in the last clean-clone CI run, which took 1930 s (32 min) on
+samples at three corners) took 145 of the 235 core-minutes of the channel's
+benches in the last clean-clone CI run, which took 1934 s (32 min) on
 8 cores, over the 30 min aim, and is listed in `signoff/pending`. The two
 configurations run side by side.
 
