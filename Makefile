@@ -29,7 +29,7 @@ need = $(if $($(1)),,$(error $(2) not found on PATH))
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-build: $(BUILD)/rtl/gf_seq.vvp $(LAYOUT) $(MERGED)
+build: $(BUILD)/rtl/gf_seq.vvp $(BUILD)/model/gf_model.vvp $(LAYOUT) $(MERGED)
 
 $(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
 	$(call need,IVERILOG,iverilog)
@@ -40,6 +40,16 @@ $(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -I tests/rtl -o $@ rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+MODEL_SOURCES := $(wildcard model/*.sv)
+
+$(BUILD)/model/gf_model.vvp: rtl/gf_seq.sv $(MODEL_SOURCES)
+	$(call need,IVERILOG,iverilog)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ rtl/gf_seq.sv $(MODEL_SOURCES)
 
 # ------------------------------------------------------------------------------
 # Drawn amplifier core
