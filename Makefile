@@ -12,12 +12,13 @@ NGSPICE  := $(shell command -v ngspice)
 SIGNOFF  := $(shell command -v signoff)
 MAGIC    := $(shell command -v magic)
 KLAYOUT  := $(shell command -v klayout)
+OPENROAD := $(shell command -v openroad)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
 MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
-.PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch edges crossings clean
+.PHONY: all build layout picture sim plot flow test test-rtl test-scripts signoff edc-mismatch edges crossings clean
 
 all: build
 
@@ -85,6 +86,15 @@ plot:
 	$(TCLSH) scripts/plot_period.tcl $(CHAN_RUN)/chan_period.dat 1.20903125e-3 doc/period.png
 
 # ------------------------------------------------------------------------------
+# Sequencer through the stock flow
+# ------------------------------------------------------------------------------
+flow:
+	$(call need,TCLSH,tclsh)
+	$(call need,OPENROAD,openroad)
+	test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set" >&2; exit 1; }
+	$(TCLSH) scripts/flow.tcl $(BUILD)/flow
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test: test-rtl test-scripts
@@ -108,6 +118,7 @@ test-scripts: $(BUILD)/rtl/gf_seq_dump.txt
 	$(call need,TCLSH,tclsh)
 	$(call need,NGSPICE,ngspice)
 	$(TCLSH) tests/scripts/all.tcl
+	$(TCLSH) tests/scripts/flow.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps
