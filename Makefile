@@ -124,11 +124,13 @@ $(BUILD)/rtl/gf_seq_dump.txt: rtl/gf_seq.sv tests/rtl/gf_seq_dump_tb.sv tests/rt
 	rm -f $@
 	$(VVP) -n $(BUILD)/rtl/gf_seq_dump_tb.vvp +out=$@
 
-test-scripts: $(BUILD)/rtl/gf_seq_dump.txt
+test-scripts: $(BUILD)/rtl/gf_seq_dump.txt $(BUILD)/model/gf_model.vvp
 	$(call need,TCLSH,tclsh)
 	$(call need,NGSPICE,ngspice)
+	$(call need,VVP,vvp)
 	$(TCLSH) tests/scripts/all.tcl
 	$(TCLSH) tests/scripts/flow.tcl
+	$(TCLSH) tests/scripts/model.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps
