@@ -58,6 +58,9 @@ module gf_model_bench;
     // periods 3 and 4 that of the specification's transistor rows.
     real sum_second = 0.0, sum_late = 0.0;
     real now_ns;
+    int  periods = 4;
+    int  dump = 0;
+    reg [8*256-1:0] dump_path;
 
     always @(posedge step) begin
         now_ns = $realtime;
@@ -67,12 +70,34 @@ module gf_model_bench;
             sum_late = sum_late + v_out * STEP_NS;
     end
 
+    // ------------------------------------------------------------------------
+    // Output samples
+    // ------------------------------------------------------------------------
+    // +dump=FILE writes the output at every clock edge from the third period
+    // on, 128 samples a period, for the recorded spectrum.
+    always @(posedge clk)
+        if (dump != 0 && $realtime > FIRST_NS + 2.0 * PERIOD_NS)
+            $fdisplay(dump, "%.9e %.12e", $realtime * 1e-9, v_out);
+
     initial begin
         if (!$value$plusargs("rcell=%f", r_cell)) begin
             $display("ERROR gf_model_bench: no +rcell");
             $finish(1);
         end
-        #(FIRST_NS + 4.0 * PERIOD_NS + STEP_NS);
+        if ($value$plusargs("periods=%d", periods) && periods < 4) begin
+            $display("ERROR gf_model_bench: fewer than 4 periods");
+            $finish(1);
+        end
+        if ($value$plusargs("dump=%s", dump_path)) begin
+            dump = $fopen(dump_path, "w");
+            if (dump == 0) begin
+                $display("ERROR gf_model_bench: cannot write %0s", dump_path);
+                $finish(1);
+            end
+        end
+        #(FIRST_NS + periods * PERIOD_NS + STEP_NS);
+        if (dump != 0)
+            $fclose(dump);
         $display("rcell = %.6e", r_cell);
         $display("vo_second = %.9e", sum_second / PERIOD_NS);
         $display("vo_late = %.9e", sum_late / (2.0 * PERIOD_NS));

@@ -2,10 +2,11 @@
 # ==============================================================================
 # model.tcl  model fit from block runs, against the transistors
 # ==============================================================================
-# Usage: tclsh scripts/model.tcl
+# Usage: tclsh scripts/model.tcl ?-model-only?
 # Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and
-# SIGNOFF_NETLIST set. Any failed run or unread result exits 1 before a
-# figure is printed.
+# SIGNOFF_NETLIST set. -model-only leaves out the transistor run, for the
+# recorded sweeps. Any failed run or unread result exits 1 before a figure
+# is printed.
 
 source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [info script]] channel_runs.tcl]
@@ -225,7 +226,33 @@ proc model::print_figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc model::main {} {
+# Block runs and the fit, into FOLDER/model.params
+proc model::fit_corner {folder header netlist corner} {
+    set exc_log [file join [block_run $folder model_exc.sp $header $netlist] run.log]
+    lassign [fit_excitation $exc_log] exc_pairs vsol
+    set amp_folder [block_run $folder model_amp.sp $header $netlist]
+    set amp_pairs [paired_points [figures::read_measures [file join $amp_folder run.log]] amp_in amp_out]
+    set buf_folder [block_run $folder model_buf.sp $header $netlist]
+    lassign [fit_buffer [file join $buf_folder run.log] [file join $buf_folder buf_step.dat]] buf_pairs tau
+    set parameters [file join $folder model.params]
+    write_parameters $parameters $corner $exc_pairs $vsol $amp_pairs $buf_pairs $tau
+    lassign [line_fit $amp_pairs] amp_gain amp_offset
+    return [dict create parameters $parameters exc_current_ua [expr {[lindex $exc_pairs 0 1] * 1e6}] \
+                amp_gain $amp_gain amp_offset_mv [expr {$amp_offset * 1e3}] lowpass_tau_us [expr {$tau * 1e6}]]
+}
+
+# Transfer of the model and the transistors into FOLDER/transfer.dat, with
+# a dash where no transistor figure was taken
+proc model::write_transfer {path corner rows} {
+    set handle [open $path w]
+    puts $handle "# conductivity_us_cm resistance_ohm model_v transistor_v, $corner"
+    foreach row [lsort -real -index 0 $rows] {
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+proc model::main {transistors} {
     variable root
     variable check_ohms
     variable model_vvp
@@ -243,27 +270,10 @@ proc model::main {} {
     if {![file readable $vvp]} {
         error "no compiled model at $vvp (make build)"
     }
+    set fit [fit_corner $folder $header $netlist $corner]
+    set parameters [dict get $fit parameters]
 
-    # block runs and fit
-    set exc_log [file join [block_run $folder model_exc.sp $header $netlist] run.log]
-    lassign [fit_excitation $exc_log] exc_pairs vsol
-    set amp_folder [block_run $folder model_amp.sp $header $netlist]
-    set amp_pairs [paired_points [figures::read_measures [file join $amp_folder run.log]] amp_in amp_out]
-    set buf_folder [block_run $folder model_buf.sp $header $netlist]
-    lassign [fit_buffer [file join $buf_folder run.log] [file join $buf_folder buf_step.dat]] buf_pairs tau
-    set parameters [file join $folder model.params]
-    write_parameters $parameters $corner $exc_pairs $vsol $amp_pairs $buf_pairs $tau
-
-    # transistors at three points
-    set chan_text [runs::deck [file join $root benches chan.sp] chan {} $header $netlist]
-    runs::run_case [file join $folder chan] $chan_text chan
-    set chan_values [figures::read_measures [file join $folder chan run.log]]
-    set transistors [dict create]
-    foreach ohm $check_ohms tag {417 5k 21k} {
-        dict set transistors $ohm [lindex [figures::need $chan_values vo_$tag] 0]
-    }
-
-    # model over the conductivity range and at the transistor points
+    # model over the conductivity range
     set curve {}
     set rows {}
     foreach sigma [conductivities] {
@@ -272,37 +282,51 @@ proc model::main {} {
         lappend curve [list $ohm $late]
         lappend rows [list $sigma $ohm $late -]
     }
+    if {!$transistors} {
+        write_transfer [file join $folder transfer.dat] $corner $rows
+        print_figure inl_pct [nonlinearity_pct $curve]
+        foreach name {exc_current_ua amp_gain amp_offset_mv lowpass_tau_us} {
+            print_figure $name [dict get $fit $name]
+        }
+        return
+    }
+
+    # transistors at three points, from a chan deck of this bench
+    set chan_text [runs::deck [file join $root benches chan.sp] chan {} $header $netlist]
+    runs::run_case [file join $folder chan] $chan_text chan
+    set chan_values [figures::read_measures [file join $folder chan run.log]]
+    set measured [dict create]
+    foreach ohm $check_ohms tag {417 5k 21k} {
+        dict set measured $ohm [lindex [figures::need $chan_values vo_$tag] 0]
+    }
     set model [dict create]
     foreach ohm $check_ohms {
         lassign [model_run $vvp $parameters $ohm] second late
         dict set model $ohm $second
-        lappend rows [list [expr {1e6 / $ohm}] $ohm $late [dict get $transistors $ohm]]
+        lappend rows [list [expr {1e6 / $ohm}] $ohm $late [dict get $measured $ohm]]
     }
-    set handle [open [file join $folder transfer.dat] w]
-    puts $handle "# conductivity_us_cm resistance_ohm model_v transistor_v, $corner"
-    foreach row [lsort -real -index 0 $rows] {
-        puts $handle [join $row " "]
-    }
-    close $handle
+    write_transfer [file join $folder transfer.dat] $corner $rows
 
-    set full_scale [dict get $transistors 21300]
-    lassign [line_fit $amp_pairs] amp_gain amp_offset
-    print_figure inl_pct          [nonlinearity_pct $curve]
-    print_figure agree_pct        [agreement_pct $model $transistors $full_scale]
-    print_figure fs_v             $full_scale
-    print_figure model_fs_v       [dict get $model 21300]
-    print_figure exc_current_ua   [expr {[lindex $exc_pairs 0 1] * 1e6}]
-    print_figure amp_gain         $amp_gain
-    print_figure amp_offset_mv    [expr {$amp_offset * 1e3}]
-    print_figure lowpass_tau_us   [expr {$tau * 1e6}]
+    set full_scale [dict get $measured 21300]
+    print_figure inl_pct    [nonlinearity_pct $curve]
+    print_figure agree_pct  [agreement_pct $model $measured $full_scale]
+    print_figure fs_v       $full_scale
+    print_figure model_fs_v [dict get $model 21300]
+    foreach name {exc_current_ua amp_gain amp_offset_mv lowpass_tau_us} {
+        print_figure $name [dict get $fit $name]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 0} {
-        puts stderr "usage: model.tcl"
+    if {$argv eq ""} {
+        set transistors 1
+    } elseif {$argv eq "-model-only"} {
+        set transistors 0
+    } else {
+        puts stderr "usage: model.tcl ?-model-only?"
         exit 2
     }
-    if {[catch {model::main} message]} {
+    if {[catch {model::main $transistors} message]} {
         puts stderr "model.tcl: $message"
         exit 1
     }
