@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
 MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
-.PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch edges crossings clean
+.PHONY: all build layout picture sim plot seq test test-rtl test-scripts signoff edc-mismatch edges crossings clean
 
 all: build
 
@@ -36,7 +36,7 @@ $(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh
+$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh tests/rtl/gf_seq_table.svh
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -I tests/rtl -o $@ rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
@@ -50,6 +50,13 @@ $(BUILD)/model/gf_model.vvp: rtl/gf_seq.sv $(MODEL_SOURCES)
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/gf_seq.sv $(MODEL_SOURCES)
+
+# Sequencer bench around the model and reset test, as signoff runs them
+seq:
+	$(call need,TCLSH,tclsh)
+	$(call need,IVERILOG,iverilog)
+	$(call need,VVP,vvp)
+	SIGNOFF_DIR=$(BUILD)/seq $(TCLSH) scripts/seq_bench.tcl
 
 # ------------------------------------------------------------------------------
 # Drawn amplifier core
@@ -118,6 +125,7 @@ test-scripts: $(BUILD)/rtl/gf_seq_dump.txt
 	$(call need,TCLSH,tclsh)
 	$(call need,NGSPICE,ngspice)
 	$(TCLSH) tests/scripts/all.tcl
+	$(TCLSH) tests/scripts/seq.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps

@@ -8,6 +8,7 @@ module gf_seq_en_tb;
     logic rst_n = 1'b0;
     logic en = 1'b0;
 `include "gf_seq_harness.svh"
+`include "gf_seq_table.svh"
 
     int failures = 0;
     int checks   = 0;
@@ -24,15 +25,11 @@ module gf_seq_en_tb;
     // Phase table
     // ------------------------------------------------------------------------
     task automatic check_tick(input int tick);
-        int half;
-        half = tick % 64;
-        expect_true(ph_p === (tick >= 2 && tick <= 63), $sformatf("ph_p at tick %0d", tick));
-        expect_true(ph_n === (tick >= 66 && tick <= 127), $sformatf("ph_n at tick %0d", tick));
-        expect_true(dum === (half <= 1), $sformatf("dum at tick %0d", tick));
-        expect_true(pol === (tick >= 1 && tick <= 64), $sformatf("pol at tick %0d", tick));
-        expect_true(rest === 1'b0, $sformatf("rest at tick %0d", tick));
-        expect_true(dem === (tick >= 3 && tick <= 66), $sformatf("dem at tick %0d", tick));
-        expect_true(blk === (half <= 5 || half == 63), $sformatf("blk at tick %0d", tick));
+        logic [6:0] seen, wanted;
+        seen   = {ph_p, ph_n, dum, pol, rest, dem, blk};
+        wanted = tick_outputs(tick);
+        for (int index = 0; index < 7; index++)
+            expect_true(seen[6 - index] === wanted[6 - index], $sformatf("%s at tick %0d", output_name(index), tick));
         expect_true(!(ph_p && ph_n), $sformatf("both bridge phases at tick %0d", tick));
         expect_true(!(dum && (ph_p || ph_n)), $sformatf("dummy with a bridge phase at tick %0d", tick));
     endtask
