@@ -18,7 +18,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
 MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
-.PHONY: all build layout picture sim plot flow test test-rtl test-scripts signoff edc-mismatch edges crossings clean
+.PHONY: all build layout picture sim plot flow seq test test-rtl test-scripts signoff edc-mismatch edges crossings clean
 
 all: build
 
@@ -37,7 +37,7 @@ $(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh
+$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh tests/rtl/gf_seq_table.svh
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -I tests/rtl -o $@ rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv
@@ -51,6 +51,13 @@ $(BUILD)/model/gf_model.vvp: rtl/gf_seq.sv $(MODEL_SOURCES)
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/gf_seq.sv $(MODEL_SOURCES)
+
+# Sequencer bench around the model and reset test, as signoff runs them
+seq:
+	$(call need,TCLSH,tclsh)
+	$(call need,IVERILOG,iverilog)
+	$(call need,VVP,vvp)
+	SIGNOFF_DIR=$(BUILD)/seq $(TCLSH) scripts/seq_bench.tcl
 
 # ------------------------------------------------------------------------------
 # Drawn amplifier core
@@ -131,6 +138,7 @@ test-scripts: $(BUILD)/rtl/gf_seq_dump.txt $(BUILD)/model/gf_model.vvp
 	$(TCLSH) tests/scripts/all.tcl
 	$(TCLSH) tests/scripts/flow.tcl
 	$(TCLSH) tests/scripts/model.tcl
+	$(TCLSH) tests/scripts/seq.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps
