@@ -18,7 +18,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
 MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
-.PHONY: all build layout picture sim plot flow seq test test-rtl test-scripts signoff edc-mismatch edges crossings clean
+.PHONY: all build layout picture sim plot flow seq transfer calibration spectrum test test-rtl test-scripts signoff edc-mismatch edges crossings clean
 
 all: build
 
@@ -139,6 +139,7 @@ test-scripts: $(BUILD)/rtl/gf_seq_dump.txt $(BUILD)/model/gf_model.vvp
 	$(TCLSH) tests/scripts/flow.tcl
 	$(TCLSH) tests/scripts/model.tcl
 	$(TCLSH) tests/scripts/seq.tcl
+	$(TCLSH) tests/scripts/records.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps
@@ -179,6 +180,13 @@ crossings: build
 	$(TCLSH) sweeps/crossings.tcl \
 	    $(if $(CROSSING_CORNERS),-corners "$(CROSSING_CORNERS)") \
 	    $(if $(CROSSING_BENCHES),-benches "$(CROSSING_BENCHES)")
+
+# Long records of the real-number model, fitted at each corner from the block
+# runs of the model bench
+transfer calibration spectrum: build
+	$(call need,SIGNOFF,signoff)
+	$(call need,TCLSH,tclsh)
+	$(TCLSH) sweeps/model_records.tcl $@
 
 clean:
 	rm -rf $(BUILD)

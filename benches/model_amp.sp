@@ -66,6 +66,9 @@ Boutput output  0      v = v(outp) - v(outn)
 
 .control
 save sense output
+* Gear integration, as in model_exc.sp, where trapezoidal integration
+* stopped in the supply ramp at ss_cold and ff_hot.
+option method=gear
 tran 0.5u 420u 0 0.5u uic
 meas tran amp_in_1  avg v(sense) from=176u to=180u
 meas tran amp_out_1 avg v(output) from=176u to=180u

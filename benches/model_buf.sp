@@ -80,6 +80,9 @@ Vstep_n step_n  0      pwl 0 {vdd/2} 300u {vdd/2} 300.5u {vdd/2 - 0.5}
 
 .control
 save x1.hold out_1 x2.hold out_2 x3.hold out_3 x4.hold out_4 x5.hold out_5 x6.hold out_6 x7.hold out_7 x8.hold out_8 x9.hold out_9 xstep.hold
+* Gear integration, as in model_exc.sp, where trapezoidal integration
+* stopped in the supply ramp at ss_cold and ff_hot.
+option method=gear
 tran 0.5u 800u 0 0.5u uic
 meas tran buf_in_1  avg v(x1.hold) from=780u to=800u
 meas tran buf_out_1 avg v(out_1) from=780u to=800u

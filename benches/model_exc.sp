@@ -55,6 +55,9 @@ X9      vdd vddd vref drive_on ea_9 i_9 mid_9 model_exc_point rcell=40000
 
 .control
 save ea_1 i_1 mid_1 ea_2 i_2 mid_2 ea_3 i_3 mid_3 ea_4 i_4 mid_4 ea_5 i_5 mid_5 ea_6 i_6 mid_6 ea_7 i_7 mid_7 ea_8 i_8 mid_8 ea_9 i_9 mid_9
+* Gear integration, because trapezoidal stopped the supply ramp of the exc
+* points at ss_cold and ff_hot with a time step too small.
+option method=gear
 tran 0.5u 200u 0 0.5u uic
 meas tran exc_v_1 avg v(ea_1) from=180u to=200u
 meas tran exc_i_1 avg v(i_1)  from=180u to=200u
