@@ -396,3 +396,18 @@ circuits. They are recorded because each one shaped the benches.
        gives the same netlist, and retloop's transient operating points take
        steps of 0.1 us. Both points then converged at tt, ss_cold and
        ff_hot, in about 1.5 min a corner, with unchanged margins.
+   * - The first excitation deck of the model read no source current: the
+       phase inputs sat at 0.65 V instead of 1.2 V.
+     - One 2 kohm phase source fed the ph_p and pol inputs of all nine exc
+       instances, and the level shifters' inputs together drew about
+       0.28 mA from it.
+     - Each instance takes its phases through its own 2 kohm, as the
+       channel does. The deck then read 10.24 uA at every terminal voltage.
+   * - The excitation deck of the model stopped with a time step too small
+       on vdd, at 7 us at ss_cold and at 26.8 us at ff_hot, in the supply
+       ramps. It had passed at tt.
+     - Nine bias and exc instances start on one supply, so their start-up
+       and shifter latches turn within one step. Not isolated further.
+     - The three block decks of the model (model_exc.sp, model_amp.sp and
+       model_buf.sp) integrate with Gear. All three then ran at tt, ss_cold
+       and ff_hot.

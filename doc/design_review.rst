@@ -34,8 +34,8 @@ that covers it. No limit was eased for any of them.
        double layers, and bursts at 10 Hz give 25 nA to 49 nA of mean DC.
      - serious
      - en low takes effect only after c = 127. Only rst_n aborts at once.
-     - Icarus test that drops en at c = 30, 64 and 100 and compares ph_p
-       and ph_n ticks in every burst (make test)
+     - sequencer_bench (seq, en dropped at c = 0, 30, 64, 100 and 127,
+       whole periods in every burst), and the en test of make test
    * - R3
      - The input pair needs about 4000 um2 a device for flicker, so Cin is
        about 8.4 pF and 16 pF of Cs divides the signal by 1.65. Noise reaches
@@ -114,10 +114,11 @@ that covers it. No limit was eased for any of them.
        constant is a straight line, so the model nonlinearity row reads zero
        whatever the circuit does.
      - serious
-     - The model must take the amplifier and buffer transfer curves at
+     - The model takes the amplifier and buffer transfer curves at
        several output levels and the source current against terminal
        voltage, all from block runs at the same corner.
-     - model_nonlinearity, once the model is built (listed as pending)
+     - model_nonlinearity (model bench, every corner), from curves of
+       nine source points, 13 amplifier levels and 9 buffer levels
 
 2. Review of the first landing
 ==============================
@@ -216,4 +217,4 @@ it.
      - minor
      - Seven phase signals. At most one low side is closed, and none only
        during the break.
-     - sequencer test of make test, chan
+     - sequencer_bench (phase table at every tick), chan
