@@ -12,12 +12,14 @@ NGSPICE  := $(shell command -v ngspice)
 SIGNOFF  := $(shell command -v signoff)
 MAGIC    := $(shell command -v magic)
 KLAYOUT  := $(shell command -v klayout)
+GNUPLOT  := $(shell command -v gnuplot)
+PYTHON   := $(shell command -v python3)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/amp_core.gds
 MERGED   := $(BUILD)/layout/amp_core.merged.spice
 
-.PHONY: all build layout picture sim plot test test-rtl test-scripts signoff edc-mismatch edges crossings clean
+.PHONY: all build layout sim plots datasheet test test-rtl test-scripts signoff edc-mismatch edges crossings clean
 
 all: build
 
@@ -25,6 +27,7 @@ all: build
 # Tools
 # ------------------------------------------------------------------------------
 need = $(if $($(1)),,$(error $(2) not found on PATH))
+need_file = $(if $(wildcard $(1)),,$(error $(1) not found: $(2)))
 
 # ------------------------------------------------------------------------------
 # Sequencer
@@ -62,11 +65,10 @@ $(MERGED): $(LAYOUT) layout/extract.tcl scripts/merge_fingers.tcl
 	test -s $(dir $@)amp_core.fingers.spice || { cat $(dir $@)extract.log >&2; exit 1; }
 	$(TCLSH) scripts/merge_fingers.tcl $(dir $@)amp_core.fingers.spice $@
 
-picture: doc/layout.png
-
-doc/layout.png: $(LAYOUT) layout/picture.py
+# Boxes of a few layers for the datasheet figure
+$(BUILD)/layout/amp_core_boxes.dat: $(LAYOUT) layout/boxes.py
 	$(call need,KLAYOUT,klayout)
-	$(KLAYOUT) -b -r layout/picture.py -rd gds=$(LAYOUT) -rd png=$@
+	$(KLAYOUT) -b -r layout/boxes.py -rd gds=$(LAYOUT) -rd out=$@
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -76,13 +78,34 @@ sim: build
 	$(call need,NGSPICE,ngspice)
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) chan --corner tt
 
-# One excitation period at 21.3 kohm, the second, from the last channel run
-CHAN_RUN ?= $(BUILD)/signoff/gleanfront.sim.chan/spec/chan/tt
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Curves from a chan and a noise run at tt, the transfer sweep of the model
+# and the drawn core, and the characteristics table from a whole sign-off of
+# both configurations. Each run folder is given as it was passed to --out.
+CHAN_RUN        ?= $(BUILD)/chan_plot
+NOISE_RUN       ?= $(BUILD)/noise_plot
+TRANSFER_DATA   ?= $(BUILD)/model/transfer.dat
+CHANNEL_SIGNOFF ?= $(BUILD)/signoff/gleanfront
+CORE_SIGNOFF    ?= $(BUILD)/signoff/amp_core
 
-plot:
+plots: $(BUILD)/layout/amp_core_boxes.dat
+	$(call need,GNUPLOT,gnuplot)
+	$(call need_file,$(CHAN_RUN)/spec/chan/tt/chan_period.dat,make it with signoff sim $(SIGNOFF_CONFIG) chan --corner tt -j 1 --out $(CHAN_RUN))
+	$(call need_file,$(NOISE_RUN)/spec/noise/tt/noise_density.dat,make it with signoff sim $(SIGNOFF_CONFIG) noise --corner tt -j 1 --out $(NOISE_RUN))
+	$(call need_file,$(TRANSFER_DATA),the model's transfer sweep (tests/cases/plots_transfer.dat is a made-up one))
+	$(GNUPLOT) -e "data='$(CHAN_RUN)/spec/chan/tt/chan_period.dat'; out='doc/period.png'" doc/plots/period.gp
+	$(GNUPLOT) -e "data='$(NOISE_RUN)/spec/noise/tt/noise_density.dat'; out='doc/noise.png'" doc/plots/noise.gp
+	$(GNUPLOT) -e "data='$(TRANSFER_DATA)'; out='doc/transfer.png'" doc/plots/transfer.gp
+	$(GNUPLOT) -e "data='$(BUILD)/layout/amp_core_boxes.dat'; out='doc/layout.png'" doc/plots/layout.gp
+
+datasheet: plots
 	$(call need,TCLSH,tclsh)
-	test -f $(CHAN_RUN)/chan_period.dat || { echo "plot: run make sim first" >&2; exit 1; }
-	$(TCLSH) scripts/plot_period.tcl $(CHAN_RUN)/chan_period.dat 1.20903125e-3 doc/period.png
+	$(call need,PYTHON,python3)
+	$(TCLSH) scripts/datasheet_table.tcl doc/characteristics.rst \
+	    signoff/gleanfront.toml $(CHANNEL_SIGNOFF) "transistors, core extracted" \
+	    signoff/amp_core.toml $(CORE_SIGNOFF) "extracted core"
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -107,7 +130,9 @@ $(BUILD)/rtl/gf_seq_dump.txt: rtl/gf_seq.sv tests/rtl/gf_seq_dump_tb.sv tests/rt
 test-scripts: $(BUILD)/rtl/gf_seq_dump.txt
 	$(call need,TCLSH,tclsh)
 	$(call need,NGSPICE,ngspice)
+	$(call need,PYTHON,python3)
 	$(TCLSH) tests/scripts/all.tcl
+	$(TCLSH) tests/scripts/datasheet.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps

@@ -80,5 +80,14 @@ reset
 noise v(outp,outn) vin dec 10 1k 1k
 let vn_raw_nv = inoise_spectrum * 1e9
 print vn_raw_nv
+
+* Density curve for the datasheet
+* A second run from the same path, swept, so the figure above keeps its own
+* one-point analysis.
+reset
+noise v(outp,outn) vin dec 10 10 1Meg
+* A sweep ends on its integrated noise, so the spectrum is the plot before.
+setplot previous
+wrdata noise_density.dat inoise_spectrum
 .endc
 .end
