@@ -73,12 +73,17 @@ let sum_n_v  = v(xamp.inn)
 let out_cm_v = (v(outp) + v(outn)) / 2
 print vdd_v rst_v sum_p_v sum_n_v out_cm_v
 
-* Noise at 1 kHz
+* Noise from 10 Hz to 1 MHz
 * reset clears the state of the first run, so the noise analysis finds its
-* operating point along exactly the same path.
+* operating point along exactly the same path. The figure is the sweep's
+* point at 1 kHz, and the whole density curve is kept for the datasheet.
 reset
-noise v(outp,outn) vin dec 10 1k 1k
-let vn_raw_nv = inoise_spectrum * 1e9
-print vn_raw_nv
+noise v(outp,outn) vin dec 10 10 1Meg
+* A sweep ends on its integrated noise, so the spectrum is the plot before.
+setplot previous
+let vn_freq_hz = frequency[20]
+let vn_raw_nv = inoise_spectrum[20] * 1e9
+print vn_freq_hz vn_raw_nv
+wrdata noise_density.dat inoise_spectrum
 .endc
 .end

@@ -144,8 +144,9 @@ proc bench_stab {folder} {
 
 proc bench_noise {folder} {
     set values [figures::read_measures [file join $folder run.log]]
-    lassign [figures::need $values vdd_v sum_p_v sum_n_v out_cm_v vn_raw_nv] vdd sum_p sum_n out_cm noise
+    lassign [figures::need $values vdd_v sum_p_v sum_n_v out_cm_v vn_freq_hz vn_raw_nv] vdd sum_p sum_n out_cm frequency noise
     figures::check_amp_bias $vdd $sum_p $sum_n $out_cm
+    figures::within vn_freq_hz $frequency 999.0 1001.0
     print_figure vn_nv $noise
 }
 

@@ -384,6 +384,10 @@ test noise-cm-off {an output common mode 0.13 V off vdd/2 stops the script} -bod
     post noise [file join $cases noise_cm_off]
 } -returnCodes error -match glob -result {*output common mode at 1.5200 V*}
 
+test noise-off-point {a figure taken away from 1 kHz stops the script} -body {
+    post noise [file join $cases noise_off_point]
+} -returnCodes error -match glob -result {*vn_freq_hz = 1.2589254118e+03 is outside 999.0 to 1001.0*}
+
 test noise-missing {a run without its noise figure stops the script} -body {
     post noise [file join $cases noise_missing]
 } -returnCodes error -match glob -result {*vn_raw_nv is missing*}
