@@ -158,9 +158,10 @@ proc model::conductivities {} {
     return $values
 }
 
-# Largest distance from the line through the end points, in percent of
-# the output at the larger resistance end. Points are {resistance output}.
-proc model::nonlinearity_pct {points} {
+# Line through the end points of {resistance output} pairs: its slope, its
+# offset, and the distance of each point from it in percent of the output at
+# the larger resistance end, in order of resistance.
+proc model::end_point_line {points} {
     set points [lsort -real -index 0 $points]
     lassign [lindex $points 0] low_ohm low_v
     lassign [lindex $points end] high_ohm high_v
@@ -168,12 +169,17 @@ proc model::nonlinearity_pct {points} {
         error "no span for a line"
     }
     set slope [expr {($high_v - $low_v) / ($high_ohm - $low_ohm)}]
+    set offset [expr {$low_v - $slope * $low_ohm}]
     set distances {}
     foreach point $points {
         lassign $point ohm output
-        lappend distances [expr {$output - ($low_v + $slope * ($ohm - $low_ohm))}]
+        lappend distances [expr {($output - $slope * $ohm - $offset) / abs($high_v) * 100.0}]
     }
-    return [expr {[figures::largest_magnitude $distances] / abs($high_v) * 100.0}]
+    return [list $slope $offset $distances]
+}
+
+proc model::nonlinearity_pct {points} {
+    return [figures::largest_magnitude [lindex [end_point_line $points] 2]]
 }
 
 # Largest difference of model and transistors, in percent of full scale.

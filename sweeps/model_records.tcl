@@ -7,6 +7,7 @@
 # through sweeps/model.toml and writes doc/runs/RECORD.txt, failures too.
 
 package require math::fourier
+source [file join [file dirname [info script]] .. scripts model.tcl]
 
 namespace eval records {
     variable config   sweeps/model.toml
@@ -59,25 +60,10 @@ proc records::read_transfer {path} {
 # ------------------------------------------------------------------------------
 # Calibration
 # ------------------------------------------------------------------------------
-# Two-point calibration on the end points of {resistance output} pairs: the
-# gain and offset of the line through them, and at each point the residual
-# error after calibration in percent of the output at the larger end.
-proc records::calibrate {pairs} {
-    set pairs [lsort -real -index 0 $pairs]
-    lassign [lindex $pairs 0] low_ohm low_v
-    lassign [lindex $pairs end] high_ohm high_v
-    if {$high_ohm == $low_ohm || $high_v == 0} {
-        error "no span to calibrate on"
-    }
-    set gain [expr {($high_v - $low_v) / ($high_ohm - $low_ohm)}]
-    set offset [expr {$low_v - $gain * $low_ohm}]
-    set residuals {}
-    foreach pair $pairs {
-        lassign $pair ohm output
-        lappend residuals [expr {($output - $gain * $ohm - $offset) / abs($high_v) * 100.0}]
-    }
-    return [list $gain $offset $residuals]
-}
+# Two-point calibration on the end points of {resistance output} pairs is the
+# line through them: its gain and offset, and the residual error of every
+# point after calibration in percent of the output at the larger end.
+interp alias {} records::calibrate {} model::end_point_line
 
 # ------------------------------------------------------------------------------
 # Spectrum
