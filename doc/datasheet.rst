@@ -101,28 +101,23 @@ closes that of ea_p.
 
 The following table gives every row of the channel's sign-off
 (signoff/gleanfront.toml) and of the drawn core's (signoff/amp_core.toml)
-with its limit and its value at each corner. It was written by
-scripts/datasheet_table.tcl, with the command given in its first lines, from
-a run of the chan, noise, stab, retloop and startup benches at the corners
-of their rows
-(``signoff sim signoff/gleanfront.toml chan noise stab retloop startup -j 1
---out build/datasheet_channel``) and a whole ``signoff run
-signoff/amp_core.toml``, which ended in SIGNOFF PASS. The edc, netdc and
-offset benches were not part of that run, so their rows read "not measured"
-here until the table is made from a whole sign-off of the channel. A blank
-cell means that the row is not judged at that corner. Mismatch
-rows give the range over their samples, or the ends of their statistic.
-The Source column tells whether a figure comes from transistors (the
-channel simulates the extracted amplifier core with the other blocks from
-their schematics), from the extracted core alone, from the real-number
-model, from the sequencer's RTL or from its routed layout.
+with its limit and its value at each corner, from the whole sign-off of
+both configurations in the last clean-clone CI run (``.ci/run``, SIGNOFF
+PASS for the channel and SIGNOFF PASS for the core). It is
+written by scripts/datasheet_table.tcl with ``make datasheet``. A blank cell
+means that the row is not judged at that corner, and mismatch rows give the
+range over their samples or the ends of their statistic. The Source column
+tells whether a figure comes from transistors (the channel simulates the
+extracted amplifier core with the other blocks from their schematics), from
+the extracted core alone, from the real-number model, from the sequencer's
+RTL or from its routed layout.
 
 .. include:: characteristics.rst
 
 The noise rows are .noise estimates of the amplifier in its tracking phase,
 loaded by the demodulator and the buffer, because ngspice has no periodic
-noise analysis. The real-number model, the sequencer bench and the
-sequencer's flow are not built yet, so their rows are not measured.
+noise analysis. Stretch rows gate nothing. The net DC figures carry about
++-2 nA of numerical error from the time step (design notes, section 2).
 
 6. Bench cell
 =============
@@ -148,38 +143,94 @@ Outputs                5 pF on out_p and on out_n
 7. Typical performance curves
 =============================
 
-Every figure below is drawn by ``make plots`` with the gnuplot scripts in
-doc/plots. In Figure 1 the amplifier output swings to about +-1.73 V, the
-demodulator output sits at 1.726 V with the switching kicks at the ends of
-each blanking window, and out_p - out_n moves between 1.7228 V and
-1.7280 V over the period.
+Every figure below is drawn by ``make datasheet`` with the gnuplot scripts
+in doc/plots, from the run folders of the whole sign-off of the channel in
+the last clean-clone CI run, except the drawn core, which comes from the
+GDS of ``make build``.
+
+Figure 1 gives the channel's transfer at tt. The model's points are the 11
+conductivities from 47 to 2400 uS/cm, and the transistor points at 417 ohm,
+5 kohm and 21.3 kohm come from the chan deck that the model bench runs
+itself. The two agree within 0.003 % of full scale at tt.
+
+.. figure:: transfer.png
+
+   Figure 1. Output against segment resistance at tt, from the model bench
+   of the channel's sign-off (``signoff run signoff/gleanfront.toml``,
+   spec/model/tt). Model points from the real-number model, circles from
+   transistors with the amplifier core extracted.
+
+In Figure 2 the amplifier output swings to about +-1.73 V, the demodulator
+output holds near 1.726 V with the switching kicks at the ends of each
+blanking window, and out_p - out_n moves by about 5 mV over the period as
+the hold filter follows the blanked windows.
 
 .. figure:: period.png
 
-   Figure 1. The second excitation period at 21.3 kohm and tt, from the
-   chan run of ``signoff sim signoff/gleanfront.toml chan --corner tt -j 1
-   --out build/chan_plot`` (transistors, amplifier core extracted).
+   Figure 2. The second excitation period at 21.3 kohm and tt, from the chan
+   bench of the channel's sign-off (spec/chan/tt, transistors, amplifier core
+   extracted).
 
-Figure 2 is a .noise estimate of the amplifier in its tracking phase, and
-its value at 1 kHz (19.35 nV/rtHz) is the figure of the noise row at tt.
+Figure 3 is a .noise estimate of the amplifier in its tracking phase, and
+its value at 1 kHz is the figure of the noise row at tt (19.35 nV/rtHz).
 
 .. figure:: noise.png
 
-   Figure 2. Input-referred noise density at tt, a .noise estimate, from the
-   noise run of ``signoff sim signoff/gleanfront.toml noise --corner tt -j 1
-   --out build/noise_plot`` (transistors, amplifier core extracted).
+   Figure 3. Input-referred noise density at tt, a .noise estimate, from the
+   noise bench of the channel's sign-off (spec/noise/tt, transistors,
+   amplifier core extracted).
 
-The channel transfer, the model's output against the segment resistance at
-its 11 points with the transistor points marked, will be drawn into
-doc/transfer.png from the model's sweep. The model is not built yet, so the
-curve is not measured yet and is not shown.
-
-Figure 3 shows the active area, gate poly, MIM capacitors and TopMetal2 of
+Figure 4 shows the active area, gate poly, MIM capacitors and TopMetal2 of
 the drawn amplifier core. The capacitor array of 16 Cs and 2 Cf units of
 6 pF in a ring of 22 dummy units lies above the common-centroid input quad
 and its dummies.
 
 .. figure:: layout.png
 
-   Figure 3. Drawn amplifier core, from build/layout/amp_core.gds of
+   Figure 4. Drawn amplifier core, from build/layout/amp_core.gds of
    ``make build`` (drawn layout, boxes written by layout/boxes.py).
+
+8. Real-number model
+====================
+
+The model (model/gf_model.sv, one module a block) runs in Icarus on the
+sequencer's own RTL, with a time step of 31.25 ns on which every phase edge
+falls. Its parameters are tables fitted at each corner from three block
+decks, which the model bench runs before the model. The following table
+gives the equations of each block and the deck behind its table.
+
+===========  ====================================================================  ============
+Block        Equation                                                              Block deck
+===========  ====================================================================  ============
+exc          i = I(v_term) while ph_p, -I(v_term) while ph_n, 0 in dead time       model_exc.sp
+cell         v_sense = i Rin, v_term = vsol + abs(i) (Rseg + Rin/2) + v_dl         model_exc.sp
+amp          v_amp = A(v_sense - v_sense at reset release)                         model_amp.sp
+demod        v_dem = +-v_amp by dem, open while blk                                none
+buf          dv_hold/dt = (v_dem - v_hold)/tau while tracking, out = B(v_hold)     model_buf.sp
+===========  ====================================================================  ============
+
+I is the excitation current at nine cell sizes from 100 ohm to 40 kohm, A
+the amplifier's output at 13 solution voltages up to +-0.25 V through the
+inner double layers, and B the followers' output at nine levels from
+-0.2 V to 2.0 V, each interpolated linearly. vsol and tau are fitted from
+the same decks. The outer double layers (100 nF and 1 Mohm) are integrated
+in the cell.
+
+The following table gives the model's records (``make transfer``, ``make
+calibration`` and ``make spectrum``), each fitted from the block decks at
+its corners (transistors, amplifier core extracted) and written under
+doc/runs with its command.
+
+============================================  =========  =========  =========
+Record                                        tt         ss_cold    ff_hot
+============================================  =========  =========  =========
+Output at 47 uS/cm (V)                        1.7235     1.9127     1.5618
+Nonlinearity, 11 points (% FS)                0.0037     0.0052     0.0026
+Gain found by the calibration, of 8 x 10 uA   1.0125     1.1237     0.9176
+Largest tone at 21.3 kohm, 1 kHz (dBFS)       -63.2
+============================================  =========  =========  =========
+
+The calibration on the 47 and 2400 uS/cm points removes the channel's gain
+and offset, so its largest residual at the other points equals the
+nonlinearity above. The 1 kHz tone is the ripple of the hold filter, which
+each blanking window leaves, and it falls with the odd harmonics after it.

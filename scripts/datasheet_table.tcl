@@ -193,7 +193,14 @@ proc datasheet::table {sets} {
 
         foreach row $rows {
             set name [dict get $row name]
-            set judged [expr {[dict exists $row corners] ? [dict get $row corners] : $config_corners}]
+            # A mismatch row without corners runs at the typical corner alone.
+            if {[dict exists $row corners]} {
+                set judged [dict get $row corners]
+            } elseif {[dict exists $row samples]} {
+                set judged [lrange $config_corners 0 0]
+            } else {
+                set judged $config_corners
+            }
             set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
             set by_corner [dict create]
             if {[dict exists $values $name]} {

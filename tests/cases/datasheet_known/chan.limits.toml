@@ -44,6 +44,7 @@ figure  = "netdc.idc_na"
 max     = 10
 unit    = "nA"
 samples = 3
+corners = ["tt", "ss_cold", "ff_hot"]
 
 [[spec]]
 name      = "offset"
@@ -53,8 +54,6 @@ max       = 1.2
 unit      = "mV"
 samples   = 30
 statistic = "3sigma"
-corners   = ["tt"]
-reason    = "mismatch at the typical corner alone"
 
 [[spec]]
 name    = "noise_stretch"
