@@ -116,7 +116,9 @@ channel (`signoff/gleanfront.toml`) and the drawn core
 (`signoff/amp_core.toml`). It needs the sign-off command `signoff`, which
 comes with the machine and is not part of this project, and ngspice 45,
 Icarus Verilog 13, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts
-under `$FLOW_HOME`, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+under `$FLOW_HOME`, Yosys, Tcl with tcllib, Python 3.11 or later (whose
+TOML reader the characteristics table uses) and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a
 run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list. `.ci/run` installs the Debian packages it
 needs, builds the sequencer, the model and the layout, runs the tests and
