@@ -40,7 +40,7 @@ $(BUILD)/rtl/gf_seq.vvp: rtl/gf_seq.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh tests/rtl/gf_seq_table.svh
+$(BUILD)/rtl/gf_seq_en_tb.vvp: rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv tests/rtl/gf_seq_harness.svh tests/rtl/gf_seq_table.svh tests/rtl/gf_seq_checks.svh
 	$(call need,IVERILOG,iverilog)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -I tests/rtl -o $@ rtl/gf_seq.sv tests/rtl/gf_seq_en_tb.sv

@@ -39,13 +39,7 @@ Cpad_n  es_n    0      5p
 * ------------------------------------------------------------------------------
 * The reset opens at 150 us with no signal, as at the start of a burst. Each
 * level then holds for 20 us and is read over its last 4 us.
-Vvdd    vdd_in  0      pwl 0 0 1u 0 11u {vdd}
-Rvdd    vdd_in  vdd    1
-Cdec    vdd     0      200p
-Vvddd   vddd_in 0      pwl 0 0 21u 0 31u {vddd}
-Rvddd   vddd_in vddd   1
-Vref    vref_in 0      1.2
-Rref    vref_in vref   10k
+.include model_supplies.spice
 Vrst    rst_in  0      pwl 0 0 1u 0 11u {vdd} 150u {vdd} 150.01u 0
 Rrst    rst_in  rst_amp 2k
 Vdem    dem     0      0

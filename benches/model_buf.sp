@@ -16,7 +16,8 @@ Xbuf    vdd 0 ib_buf dmp dmn out_p out_n                buf
 Ramp_p  in_p    amp_p  1k
 Ramp_n  in_n    amp_n  1k
 Rdem    on      dem    2k
-Bblk    blk     0      v = {vddd} - v(on)
+Bblk    blk_in  0      v = {vddd} - v(on)
+Rblk    blk_in  blk    2k
 Cw_exc  ib_exc  0      50f
 Cw_amp  ib_amp  0      50f
 Cadc_p  out_p   0      5p
@@ -30,13 +31,7 @@ Boutput output  0      v = v(out_p) - v(out_n)
 * ------------------------------------------------------------------------------
 * The demodulator starts tracking at 50 us, so every point has more than ten
 * filter time constants to settle before it is read at 780 us to 800 us.
-Vvdd    vdd_in  0      pwl 0 0 1u 0 11u {vdd}
-Rvdd    vdd_in  vdd    1
-Cdec    vdd     0      200p
-Vvddd   vddd_in 0      pwl 0 0 21u 0 31u {vddd}
-Rvddd   vddd_in vddd   1
-Vref    vref_in 0      1.2
-Rref    vref_in vref   10k
+.include model_supplies.spice
 Von     on      0      pwl 0 0 50u 0 50.01u {vddd}
 
 * ------------------------------------------------------------------------------

@@ -31,13 +31,7 @@ Cw_buf  ib_buf  0      50f
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
-Vvdd    vdd_in  0      pwl 0 0 1u 0 11u {vdd}
-Rvdd    vdd_in  vdd    1
-Cdec    vdd     0      200p
-Vvddd   vddd_in 0      pwl 0 0 21u 0 31u {vddd}
-Rvddd   vddd_in vddd   1
-Vref    vref_in 0      1.2
-Rref    vref_in vref   10k
+.include model_supplies.spice
 Von     drive_on 0      pwl 0 0 50u 0 50.01u {vddd}
 
 * ------------------------------------------------------------------------------

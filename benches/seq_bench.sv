@@ -50,17 +50,7 @@ module seq_bench;
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
-    int checks   = 0;
-    int failures = 0;
-
-    task automatic expect_true(input bit condition, input string what);
-        checks++;
-        if (!condition) begin
-            failures++;
-            if (failures <= SHOWN)
-                $display("FAIL %s at %.3f us", what, $realtime / 1000.0);
-        end
-    endtask
+`include "gf_seq_checks.svh"
 
     // ------------------------------------------------------------------------
     // Reference state

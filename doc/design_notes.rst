@@ -399,10 +399,14 @@ circuits. They are recorded because each one shaped the benches.
    * - The first excitation deck of the model read no source current: the
        phase inputs sat at 0.65 V instead of 1.2 V.
      - One 2 kohm phase source fed the ph_p and pol inputs of all nine exc
-       instances, and the level shifters' inputs together drew about
-       0.28 mA from it.
+       instances. Each exc shifter takes its input on the source of a device
+       gated by vddd (exc_shifter_latch), so once the shared input sagged
+       below vddd less a threshold that device passed the latch's pull-up
+       current into it, and the eighteen inputs together drew about 0.28 mA.
      - Each instance takes its phases through its own 2 kohm, as the
        channel does. The deck then read 10.24 uA at every terminal voltage.
+       A shifter input must be driven stiffly, as a core-supply gate drives
+       it in the channel, and never shared through a common resistor.
    * - The excitation deck of the model stopped with a time step too small
        on vdd, at 7 us at ss_cold and at 26.8 us at ff_hot, in the supply
        ramps. It had passed at tt.
@@ -411,3 +415,11 @@ circuits. They are recorded because each one shaped the benches.
      - The three block decks of the model (model_exc.sp, model_amp.sp and
        model_buf.sp) integrate with Gear. All three then ran at tt, ss_cold
        and ff_hot.
+   * - A second, swept noise analysis added after the 1 kHz one for the
+       datasheet's density curve took the noise bench at tt from 135 s to
+       262 s.
+     - Each noise analysis after ``reset`` finds its operating point again
+       through the 6 ms transient, which is most of the bench's time.
+     - One swept analysis from 10 Hz to 1 MHz gives both. The figure is its
+       point at 1 kHz, which post.tcl checks, and it read 19.349 nV/rtHz at
+       tt, as the one-point analysis had.

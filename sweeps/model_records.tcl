@@ -102,24 +102,6 @@ proc records::largest_harmonic {amplitudes} {
     return $worst
 }
 
-proc records::read_samples {path} {
-    if {![file readable $path]} {
-        error "no sample file at $path"
-    }
-    set handle [open $path r]
-    set values {}
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
-            close $handle
-            error "unparsed sample in $path: $line"
-        }
-        lappend values [lindex $fields 1]
-    }
-    close $handle
-    return $values
-}
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -218,7 +200,7 @@ proc records::spectrum_text {fit} {
     if {[catch {exec {*}$command 2>@1} log]} {
         error "model run failed: $log"
     }
-    set samples [read_samples $dump]
+    set samples [lindex [figures::read_columns $dump 2] 1]
     set first [expr {$spectrum_skip * $samples_per_period}]
     set count [expr {$spectrum_periods * $samples_per_period}]
     if {[llength $samples] < $first + $count} {

@@ -10,16 +10,8 @@ module gf_seq_en_tb;
 `include "gf_seq_harness.svh"
 `include "gf_seq_table.svh"
 
-    int failures = 0;
-    int checks   = 0;
-
-    task automatic expect_true(input bit condition, input string what);
-        checks++;
-        if (!condition) begin
-            failures++;
-            $display("FAIL %s at %0t", what, $time);
-        end
-    endtask
+    localparam int SHOWN = 40;
+`include "gf_seq_checks.svh"
 
     // ------------------------------------------------------------------------
     // Phase table

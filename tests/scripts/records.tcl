@@ -76,9 +76,9 @@ test records-not-power {a sample count that is no power of two is an error} -bod
     records::harmonics [lrepeat 100 1.0] 4 3
 } -returnCodes error -match glob -result {*not a power of two*}
 
-test records-samples-garbled {an unparsed sample is an error} -body {
-    records::read_samples [file join $cases records_garbled.dat]
-} -returnCodes error -match glob -result {*unparsed sample*}
+test records-samples-garbled {a sample file with a garbled row is an error} -body {
+    lindex [figures::read_columns [file join $cases records_garbled.dat] 2] 1
+} -returnCodes error -match glob -result {*expected 2 columns*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
