@@ -24,7 +24,7 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 ## 1. Results
 
 The following table gives the figures of the last clean-clone CI run
-(`.ci/run`, 3021 s on 8 cores, SIGNOFF PASS for the channel and SIGNOFF
+(`.ci/run`, 2813 s on 8 cores, SIGNOFF PASS for the channel and SIGNOFF
 PASS for the drawn core). The transistor figures simulate the amplifier
 core from its extracted layout (capacitance only, fingers merged), and bias,
 exc, demod and buf from their schematics with junction areas and estimated
@@ -183,19 +183,20 @@ terminal 1.64 V and the highest dummy node 1.74 V, all met.
 
 ## 5. Run times and open items
 
-The last clean-clone CI run took 3021 s (50 min) on 8 cores, over the
+The last clean-clone CI run took 2813 s (47 min) on 8 cores, over the
 30 min aim of the architecture's time budget. The channel's benches took
-2262 s and its planted faults 745 s, because signoff reruns a fault's row
+2141 s and its planted faults 658 s, because signoff reruns a fault's row
 at every corner. The model bench runs its three block decks, a chan deck of
 its own and the model at 14 points, about 6 min a corner under CI load, and
-the blanking fault aimed at it took 744 s. A chan run (three channels, 2.21 ms, `signoff sim signoff/gleanfront.toml
-chan --corner tt` on an otherwise idle machine, transistors with the core
-extracted) took 271 s, 90 s a channel against the 60 s target,
-and netdc's 132 one-channel transients are still the largest share of the
-channel's benches. The load of ngspice's models is 81 % of a channel's
-time, and reltol stays at 1e-4, because a looser tolerance has not been
-tried at every corner and sample (design notes, section 2). The two
-configurations run side by side, and the drawn core's finished in 8 min.
+the blanking fault aimed at it took 657 s. A chan run (three channels,
+2.21 ms, `signoff sim signoff/gleanfront.toml chan --corner tt` on an
+otherwise idle machine, transistors with the core extracted) took 271 s,
+90 s a channel against the 60 s target, and netdc's 132 one-channel
+transients are still the largest share of the channel's benches. The load
+of ngspice's models is 81 % of a channel's time, and reltol stays at 1e-4,
+because a looser tolerance has not been tried at every corner and sample
+(design notes, section 2). The two configurations run side by side, and
+the drawn core's finished in 7 min.
 
 `signoff/pending` holds the open items, which CI prints: the 100 ns bridge
 edges of the sign-off benches (`bench_edges`) and the CI time
