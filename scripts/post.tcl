@@ -12,69 +12,91 @@ proc print_figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc bench_chan {folder} {
-    set values [figures::read_measures [file join $folder run.log]]
-    lassign [figures::need $values vo_417 vo_5k vo_21k] low mid full
-    set currents [figures::need $values idd_417 idd_5k idd_21k]
-    set sources [figures::need $values src_417 src_5k src_21k]
+# Figures of the third and fourth periods, then the same figures of the
+# second period under the suffix _p2, for comparison
+set windows {"" _p2}
 
-    print_figure fs_v      $full
-    print_figure tz_norm   [figures::transimpedance_norm $low $full]
-    print_figure lin_pct   [figures::linearity_pct $low $mid $full]
-    print_figure idd_ua    [expr {[figures::largest_magnitude $currents] * 1e6}]
-    print_figure src_max_v [tcl::mathfunc::max {*}$sources]
-    print_terminals $values {417 5k 21k}
+proc bench_chan {folder} {
+    global windows
+    set values [figures::read_measures [file join $folder run.log]]
+    foreach suffix $windows {
+        lassign [figures::need $values vo_417$suffix vo_5k$suffix vo_21k$suffix] low mid full
+        set currents [figures::need $values idd_417$suffix idd_5k$suffix idd_21k$suffix]
+        set sources [figures::need $values src_417$suffix src_5k$suffix src_21k$suffix]
+
+        print_figure fs_v$suffix      $full
+        print_figure tz_norm$suffix   [figures::transimpedance_norm $low $full]
+        print_figure lin_pct$suffix   [figures::linearity_pct $low $mid $full]
+        print_figure idd_ua$suffix    [expr {[figures::largest_magnitude $currents] * 1e6}]
+        print_figure src_max_v$suffix [tcl::mathfunc::max {*}$sources]
+        print_terminals $values {417 5k 21k} $suffix
+    }
+
+    # dummy overlap at each bridge edge, in ns
+    foreach edge {c0 c2 c64 c66} {
+        lassign [figures::need $values overlap_$edge] overlap
+        print_figure dum_overlap_${edge}_ns [expr {$overlap * 1e9}]
+    }
 }
 
 # Highest driven terminal and dummy node over every channel of a run
-proc print_terminals {values tags} {
+proc print_terminals {values tags suffix} {
     set drives {}
     set dummies {}
     foreach tag $tags {
-        lappend drives drv_$tag
-        lappend dummies dum_$tag
+        lappend drives drv_$tag$suffix
+        lappend dummies dum_$tag$suffix
     }
-    print_figure drv_max_v [tcl::mathfunc::max {*}[figures::need $values {*}$drives]]
-    print_figure dum_max_v [tcl::mathfunc::max {*}[figures::need $values {*}$dummies]]
+    print_figure drv_max_v$suffix [tcl::mathfunc::max {*}[figures::need $values {*}$drives]]
+    print_figure dum_max_v$suffix [tcl::mathfunc::max {*}[figures::need $values {*}$dummies]]
 }
 
 proc bench_edc {folder} {
+    global windows
     set values [figures::read_measures [file join $folder run.log]]
-    set baselines [dict create]
-    set shifted [dict create]
-    foreach {resistance tag} {417 417 21300 21k} {
-        dict set baselines $resistance [lindex [figures::need $values vo_${tag}_0] 0]
-        dict set shifted $resistance [figures::need $values \
-            vo_${tag}_eap vo_${tag}_ean vo_${tag}_esp vo_${tag}_esn]
-    }
-    print_figure shift_pct [figures::shift_pct $baselines $shifted [dict get $baselines 21300]]
-    set tags {}
-    foreach resistance {417 21k} {
-        foreach run {0 eap ean esp esn} {
-            lappend tags ${resistance}_$run
+    foreach suffix $windows {
+        set baselines [dict create]
+        set shifted [dict create]
+        foreach {resistance tag} {417 417 21300 21k} {
+            dict set baselines $resistance [lindex [figures::need $values vo_${tag}_0$suffix] 0]
+            dict set shifted $resistance [figures::need $values \
+                vo_${tag}_eap$suffix vo_${tag}_ean$suffix vo_${tag}_esp$suffix vo_${tag}_esn$suffix]
         }
+        print_figure shift_pct$suffix [figures::shift_pct $baselines $shifted [dict get $baselines 21300]]
+        set tags {}
+        foreach resistance {417 21k} {
+            foreach run {0 eap ean esp esn} {
+                lappend tags ${resistance}_$run
+            }
+        }
+        print_terminals $values $tags $suffix
     }
-    print_terminals $values $tags
 }
 
 proc bench_netdc {folder} {
+    global windows
     set values [figures::read_measures [file join $folder run.log]]
-    set names {}
-    foreach tag {417 21k} {
-        foreach drive {pos neg} {
-            foreach electrode {ea_p ea_n} {
-                lappend names idc_${tag}_${drive}_${electrode}
+    foreach suffix $windows {
+        set names {}
+        foreach tag {417 21k} {
+            foreach drive {pos neg} {
+                foreach electrode {ea_p ea_n} {
+                    lappend names idc_${tag}_${drive}_${electrode}$suffix
+                }
             }
         }
+        print_figure idc_na$suffix [expr {[figures::largest_magnitude [figures::need $values {*}$names]] * 1e9}]
+        print_terminals $values {417_pos 417_neg 21k_pos 21k_neg} $suffix
     }
-    print_figure idc_na [expr {[figures::largest_magnitude [figures::need $values {*}$names]] * 1e9}]
-    print_terminals $values {417_pos 417_neg 21k_pos 21k_neg}
 }
 
 proc bench_offset {folder} {
+    global windows
     set values [figures::read_measures [file join $folder run.log]]
-    lassign [figures::need $values vo_short] output
-    print_figure vos_mv [expr {$output / $figures::gain * 1e3}]
+    foreach suffix $windows {
+        lassign [figures::need $values vo_short$suffix] output
+        print_figure vos_mv$suffix [expr {$output / $figures::gain * 1e3}]
+    }
 }
 
 # Operating point of each AC run, as printed by the stab bench before it. The

@@ -8,8 +8,8 @@ if (!exists("data") || !exists("out")) {
     exit status 2
 }
 
-# The second whole period, which the chan bench measures
-if (!exists("start")) start = 1.20903125e-3
+# The third period, the first of the two that the chan bench measures
+if (!exists("start")) start = 2.20903125e-3
 stop = start + 1e-3
 in_period(t) = (t >= start && t <= stop) ? (t - start) * 1e3 : NaN
 

@@ -40,6 +40,35 @@ test chan-known {figures of a known straight channel with a 0.1 % bow} -body {
          [near [dict get $figures dum_max_v] 1.4 1e-6]
 } -result {1 1 1 1 1 1 1}
 
+test chan-second-period {figures of the second period carry the suffix _p2} -body {
+    set figures [post chan [file join $cases chan_known]]
+    list [near [dict get $figures fs_v_p2] 1.7 1e-6] \
+         [near [dict get $figures idd_ua_p2] 88.0 1e-3] \
+         [near [dict get $figures src_max_v_p2] 1.45 1e-6] \
+         [near [dict get $figures drv_max_v_p2] 1.7 1e-6] \
+         [near [dict get $figures dum_max_v_p2] 1.35 1e-6] \
+         [near [dict get $figures fs_v] 1.704 1e-6]
+} -result {1 1 1 1 1 1}
+
+test chan-overlap {dummy overlap of each bridge edge in ns, sign kept} -body {
+    set figures [post chan [file join $cases chan_known]]
+    list [near [dict get $figures dum_overlap_c0_ns] 10.0 1e-6] \
+         [near [dict get $figures dum_overlap_c2_ns] 12.0 1e-6] \
+         [near [dict get $figures dum_overlap_c64_ns] 9.0 1e-6] \
+         [near [dict get $figures dum_overlap_c66_ns] -11.0 1e-6]
+} -result {1 1 1 1}
+
+test chan-no-overlap {a missing overlap stops the script} -body {
+    set folder [makeDirectory chan_no_overlap]
+    set source [open [file join $cases chan_known run.log] r]
+    set text [read $source]
+    close $source
+    set target [open [file join $folder run.log] w]
+    puts -nonewline $target [regsub -line {^overlap_c64 .*$} $text {}]
+    close $target
+    post chan $folder
+} -returnCodes error -match glob -result {*overlap_c64 is missing*}
+
 test chan-swapped {worst supply current and nodes in the other order} -body {
     set figures [post chan [file join $cases chan_swapped]]
     list [near [dict get $figures idd_ua] 95.0 1e-3] [near [dict get $figures src_max_v] 1.5 1e-6] \
@@ -82,6 +111,25 @@ test netdc-known {largest absolute mean current is 6.5 nA} -body {
     list [near [dict get $figures idc_na] 6.5 1e-6] \
          [near [dict get $figures drv_max_v] 1.64 1e-6] [near [dict get $figures dum_max_v] 1.58 1e-6]
 } -result {1 1 1}
+
+test edc-second-period {the second period's shift is read from its own measures} -body {
+    set figures [post edc [file join $cases edc_known]]
+    near [dict get $figures shift_pct_p2] 0.05 1e-6
+} -result 1
+
+test netdc-second-period {the second period's largest current is 4 nA} -body {
+    set figures [post netdc [file join $cases netdc_known]]
+    near [dict get $figures idc_na_p2] 4.0 1e-6
+} -result 1
+
+test offset-known {offset over the gain of 8, both windows, sign kept} -body {
+    set figures [post offset [file join $cases offset_known]]
+    list [near [dict get $figures vos_mv] 1.0 1e-9] [near [dict get $figures vos_mv_p2] -0.5 1e-9]
+} -result {1 1}
+
+test offset-missing {a log without the offset measure stops the script} -body {
+    post offset [file join $cases edc_known]
+} -returnCodes error -match glob -result {*vo_short is missing*}
 
 test netdc-missing {a run left out stops the script} -body {
     post netdc [file join $cases edc_known]
