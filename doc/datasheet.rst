@@ -114,6 +114,11 @@ RTL or from its routed layout.
 
 .. include:: characteristics.rst
 
+Every transistor row of the channel takes the mean over the third and
+fourth excitation periods after reset (2.209 ms to 4.209 ms of the
+benches, where the first count falls at 207 us), and the highest node
+voltages are taken over the whole run after reset.
+
 The noise rows are .noise estimates of the amplifier in its tracking phase,
 loaded by the demodulator and the buffer, because ngspice has no periodic
 noise analysis. Stretch rows gate nothing. The net DC figures carry about
@@ -167,7 +172,7 @@ the hold filter follows the blanked windows.
 
 .. figure:: period.png
 
-   Figure 2. The second excitation period at 21.3 kohm and tt, from the chan
+   Figure 2. The third excitation period at 21.3 kohm and tt, from the chan
    bench of the channel's sign-off (spec/chan/tt, transistors, amplifier core
    extracted).
 
@@ -232,5 +237,9 @@ Largest tone at 21.3 kohm, 1 kHz (dBFS)       -63.2
 
 The calibration on the 47 and 2400 uS/cm points removes the channel's gain
 and offset, so its largest residual at the other points equals the
-nonlinearity above. The 1 kHz tone is the ripple of the hold filter, which
-each blanking window leaves, and it falls with the odd harmonics after it.
+nonlinearity above. The 1 kHz tone and the odd harmonics after it (1.2 mV
+at 1 kHz and 0.28 mV at 3 kHz) are the amplifier's own offset of about 1 mV.
+The demodulator turns it into a square wave at the excitation frequency,
+which the 63 us pole of the hold filter barely attenuates. The ADC must
+therefore average the output over whole excitation periods, over which the
+square wave cancels and the offset stays out of the reading.

@@ -76,7 +76,12 @@ a bench is named. The bench figures come from the schematic as well.
        on the pull-up current through the 2 kohm routing of the bench, which
        ate into the margin between the two. Every channel deck takes steps
        of about 50 ps between 27 us and 29 us.
-     - Open.
+     - Mended by the power-up presets of section 2: every shifter of exc
+       and demod starts in the state that its input holds in reset, and the
+       core supply sense no longer latches, so no shifter flips while vddd
+       ramps. Every channel run of the clean-clone CI with the measurement
+       window of the specification (132 netdc, 30 edc, 31 offset and the
+       chan and model decks) ran through both ramps.
    * - exc
      - The two half periods carried unequal charge in the first block test.
      - The inner electrodes of the test cell were tied to ground and
@@ -157,7 +162,11 @@ a bench is named. The bench figures come from the schematic as well.
      - Not isolated. Runs with the two sets of controls on separate edges
        passed, and the later simulation fixes of section 2 apply as well.
      - blk rises one tick before each bridge edge (c = 63 and 127) and dem
-       turns one tick after it (c = 2 and 66). Tracking is 58 ticks a half.
+       turns one tick after it (c = 2 and 66), 58 tracked ticks a half. With
+       the two-tick dead time that followed (D1 of the design review) the
+       bridge edges moved to c = 2 and 66, so dem now turns at c = 3 and 67
+       and blk covers c mod 64 = 63 and 0 to 5, which leaves 57 tracked ticks
+       a half.
 
 2. Simulation failures
 ======================
@@ -269,7 +278,8 @@ circuits. They are recorded because each one shaped the benches.
        the plain supply ramp near 5 us and one at the first pol edge.
      - The bias start node and ret in exc (see section 1).
      - Capacitors on both nodes. The failed samples were rerun from their
-       own decks, and the full mismatch run has not been repeated.
+       own decks. Every clean-clone CI run since has run the whole mismatch
+       set of netdc at every corner without a stop.
    * - The noise bench found the summing nodes at 1.15 V at tt and 1.30 V
        at ss_cold, against 1.4 V to 1.95 V.
      - The pseudo-resistor currents are femtoamperes, far below ngspice's

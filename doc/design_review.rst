@@ -95,10 +95,10 @@ that covers it. No limit was eased for any of them.
        sense pads and the pads of the outer pair are charged through the cell
        at every edge, which can take the net DC past 10 nA.
      - serious
-     - netdc runs the whole channel, amplifier included. It measures
-       8.4 nA to 12.0 nA, so the case holds. The other terms of the budget
-       are not reduced yet.
-     - net_dc_current, listed as unmet
+     - netdc runs the whole channel, amplifier included. It measured
+       8.4 nA to 12.0 nA, so the case held, and the return amplifier of D1
+       (section 2) removed the term.
+     - net_dc_current (every corner, 10 samples), met since D1
    * - S2
      - 200 mV of sense-pair DC at power-up, before Cs has charged, offsets
        each amplifier output by 0.8 V, which clips at 3.0 V. Only the
@@ -218,3 +218,79 @@ it.
      - Seven phase signals. At most one low side is closed, and none only
        during the break.
      - sequencer_bench (phase table at every tick), chan
+
+3. Review of the second landing
+===============================
+
+Every part of the specification had landed when the netlists, benches, post
+scripts, model, README, datasheet, design notes and this table were read
+against the specification and the plan, with one period of waveform and a
+clean-clone run. The following table gives each finding with its fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - chan, edc, netdc and offset averaged the second excitation period
+       (1.209 ms to 2.209 ms), while the specification defines every
+       transistor row over the third and fourth. The shorter window had been
+       checked at one resistance and one corner only.
+     - serious
+     - Every channel bench and the chan deck of the model bench take the
+       mean over 2.209 ms to 4.209 ms again. Each also prints its figures
+       over the second period under the suffix _p2, and the README sets the
+       two side by side at every corner.
+     - chan, edc, netdc, offset and model at every corner they run
+   * - L2
+     - L2_CASE
+     - serious
+     - L2_FIX
+     - L2_COVER
+   * - L3
+     - L3_CASE
+     - minor
+     - L3_FIX
+     - L3_COVER
+   * - L4
+     - The dummy overlap after the 0.38 pF delay cells had never been
+       measured, though the net DC budget rests on it, and a power-up race
+       of the ph_p shifter stood open in the design notes only.
+     - minor
+     - chan prints the overlap at each of the four bridge edges of the
+       third period at 21.3 kohm (dum_overlap_c0_ns to
+       dum_overlap_c66_ns). The shifter race was mended by the power-up
+       presets, and the design notes say so with the run. What the notes
+       still leave open stands in signoff/pending.
+     - chan at every corner
+   * - L5
+     - L5_CASE
+     - minor
+     - L5_FIX
+     - L5_COVER
+   * - L6
+     - L6_CASE
+     - serious
+     - L6_FIX
+     - L6_COVER
+   * - L7
+     - The records give odd harmonics only (1.2 mV at 1 kHz and 0.28 mV at
+       3 kHz), the amplifier's offset of about 1 mV chopped into a square
+       wave, and the datasheet called them hold ripple from blanking.
+     - minor
+     - The datasheet (section 8) explains the tone as the chopped offset
+       and says that the ADC averages over whole periods.
+     - make spectrum (doc/runs/spectrum.txt)
+   * - L8
+     - This table listed net DC as unmet, and the design notes gave dem at
+       c = 2 and 66 with 58 tracked ticks, where the RTL has c = 3 to 66 and
+       57.
+     - minor
+     - S1 and the design notes say what the design does.
+     - sequencer_bench (phase table at every tick)

@@ -54,8 +54,8 @@ module gf_model_bench;
     // ------------------------------------------------------------------------
     // Output means
     // ------------------------------------------------------------------------
-    // The second period matches the window of the channel benches, and
-    // periods 3 and 4 that of the specification's transistor rows.
+    // Periods 3 and 4 are the window of the specification's transistor rows,
+    // and the second period that of the channel benches' _p2 figures.
     real sum_second = 0.0, sum_late = 0.0;
     real now_ns;
     int  periods = 4;

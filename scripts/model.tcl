@@ -302,22 +302,28 @@ proc model::main {transistors} {
     runs::run_case [file join $folder chan] $chan_text chan
     set chan_values [figures::read_measures [file join $folder chan run.log]]
     set measured [dict create]
+    set measured_second [dict create]
     foreach ohm $check_ohms tag {417 5k 21k} {
         dict set measured $ohm [lindex [figures::need $chan_values vo_$tag] 0]
+        dict set measured_second $ohm [lindex [figures::need $chan_values vo_${tag}_p2] 0]
     }
     set model [dict create]
+    set model_second [dict create]
     foreach ohm $check_ohms {
         lassign [model_run $vvp $parameters $ohm] second late
-        dict set model $ohm $second
+        dict set model $ohm $late
+        dict set model_second $ohm $second
         lappend rows [list [expr {1e6 / $ohm}] $ohm $late [dict get $measured $ohm]]
     }
     write_transfer [file join $folder transfer.dat] $corner $rows
 
+    # third and fourth periods, and the second for comparison
     set full_scale [dict get $measured 21300]
-    print_figure inl_pct    [nonlinearity_pct $curve]
-    print_figure agree_pct  [agreement_pct $model $measured $full_scale]
-    print_figure fs_v       $full_scale
-    print_figure model_fs_v [dict get $model 21300]
+    print_figure inl_pct       [nonlinearity_pct $curve]
+    print_figure agree_pct     [agreement_pct $model $measured $full_scale]
+    print_figure fs_v          $full_scale
+    print_figure model_fs_v    [dict get $model 21300]
+    print_figure agree_pct_p2  [agreement_pct $model_second $measured_second [dict get $measured_second 21300]]
     foreach name {exc_current_ua amp_gain amp_offset_mv lowpass_tau_us} {
         print_figure $name [dict get $fit $name]
     }
