@@ -167,6 +167,7 @@ test-scripts: $(BUILD)/rtl/gf_seq_dump.txt $(BUILD)/model/gf_model.vvp
 	$(TCLSH) tests/scripts/records.tcl
 	$(TCLSH) tests/scripts/datasheet.tcl
 	$(TCLSH) tests/scripts/minutes.tcl
+	$(TCLSH) tests/scripts/window.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off and recorded sweeps
