@@ -30,60 +30,79 @@ Vsol    sol     0       1.0
 .param iac=0
 
 * ------------------------------------------------------------------------------
-* Amplifier, differential loop
+* Amplifier loops
 * ------------------------------------------------------------------------------
-* Broken at the OTA outputs, driven in antiphase, because the input pair and
-* the capacitor array share the summing nodes inside amp_core. The demodulator
-* tracks straight, so the buffer's filter loads the outputs.
-Xbias_d   vdd 0 vref ib_exc_d ib_amp_d ib_buf_d                      bias
-Xab_d     vdd 0 ib_amp_d vbn_d vbpc_d vbnc_d vcm_d                   amp_bias
-Xota_d    vdd 0 tail_d foldn_d foldp_d ota_p_d ota_n_d cmfb_d ib_amp_d vbn_d vbpc_d vbnc_d amp_ota
-Xcmfb_d   vdd 0 outp_d outn_d vcm_d ib_amp_d cmfb_d                  amp_cmfb
-Xcore_d   0 tail_d foldn_d foldp_d sum_p_d sum_n_d es_p_d es_n_d outp_d outn_d amp_core
-Xfb_d     vdd 0 rst_off sum_p_d sum_n_d outp_d outn_d                amp_feedback
-Xdemod_d  vdd 0 vddd outp_d outn_d dem blk dmp_d dmn_d              demod
-Xbuf_d    vdd 0 ib_buf_d dmp_d dmn_d out_p_d out_n_d                buf
-Xexc_d    ib_exc_d ib_exc_d vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-Vinj_p_d  outp_d ota_p_d dc 0 ac {vac}
-Vinj_n_d  outn_d ota_n_d dc 0 ac {-vac}
-Iinj_p_d  0 ota_p_d dc 0 ac {iac}
-Iinj_n_d  0 ota_n_d dc 0 ac {-iac}
-Vsol_p_d  sol_p_d 0 1.0
-Vsol_n_d  sol_n_d 0 1.0
-Cdl_p_d   es_p_d sol_p_d 20n
-Rct_p_d   es_p_d sol_p_d 5Meg
-Cdl_n_d   es_n_d sol_n_d 20n
-Rct_n_d   es_n_d sol_n_d 5Meg
-Cw_outp_d outp_d 0 30f
-Cw_outn_d outn_d 0 30f
-Cadc_p_d  out_p_d 0 5p
-Cadc_n_d  out_n_d 0 5p
+* The sense inputs are driven as in the channel: from the held solution
+* through half of the inner segment, the inner electrode's double layer and
+* its 5 pF pad. The demodulator tracks straight, so the buffer's filter loads
+* the outputs.
+*
+* Differential loop, broken at the OTA outputs and driven in antiphase,
+* because the input pair and the capacitor array share the summing nodes
+* inside amp_core.
+.subckt gf_amp_diff_loop vdd vddd vref rst_amp dem blk sol
++ rhalf=208.5
+Xbias   vdd 0 vref ib_exc ib_amp ib_buf                      bias
+Xab     vdd 0 ib_amp vbn vbpc vbnc vcm                       amp_bias
+Xota    vdd 0 tail foldn foldp ota_p ota_n cmfb ib_amp vbn vbpc vbnc amp_ota
+Xcmfb   vdd 0 outp outn vcm ib_amp cmfb                      amp_cmfb
+Xcore   0 tail foldn foldp sum_p sum_n es_p es_n outp outn   amp_core
+Xfb     vdd 0 rst_amp sum_p sum_n outp outn                  amp_feedback
+Xdemod  vdd 0 vddd outp outn dem blk dmp dmn                 demod
+Xbuf    vdd 0 ib_buf dmp dmn out_p out_n                     buf
+Xexc    ib_exc ib_exc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+Vinj_p  outp ota_p dc 0 ac {vac}
+Vinj_n  outn ota_n dc 0 ac {-vac}
+Iinj_p  0 ota_p dc 0 ac {iac}
+Iinj_n  0 ota_n dc 0 ac {-iac}
+Rin_p   sol sol_p {rhalf}
+Rin_n   sol sol_n {rhalf}
+Cdl_p   es_p sol_p 20n
+Rct_p   es_p sol_p 5Meg
+Cdl_n   es_n sol_n 20n
+Rct_n   es_n sol_n 5Meg
+Cpad_p  es_p 0 5p
+Cpad_n  es_n 0 5p
+Cw_outp outp 0 30f
+Cw_outn outn 0 30f
+Cadc_p  out_p 0 5p
+Cadc_n  out_n 0 5p
+.ends gf_amp_diff_loop
 
-* ------------------------------------------------------------------------------
-* Amplifier, common-mode loop
-* ------------------------------------------------------------------------------
-* Broken where the CMFB diode drives the gates of the folding sinks.
-Xbias_c   vdd 0 vref ib_exc_c ib_amp_c ib_buf_c                      bias
-Xab_c     vdd 0 ib_amp_c vbn_c vbpc_c vbnc_c vcm_c                   amp_bias
-Xota_c    vdd 0 tail_c foldn_c foldp_c outp_c outn_c ota_cm_c ib_amp_c vbn_c vbpc_c vbnc_c amp_ota
-Xcmfb_c   vdd 0 outp_c outn_c vcm_c ib_amp_c cmfb_c                  amp_cmfb
-Xcore_c   0 tail_c foldn_c foldp_c sum_p_c sum_n_c es_p_c es_n_c outp_c outn_c amp_core
-Xfb_c     vdd 0 rst_off sum_p_c sum_n_c outp_c outn_c                amp_feedback
-Xdemod_c  vdd 0 vddd outp_c outn_c dem blk dmp_c dmn_c              demod
-Xbuf_c    vdd 0 ib_buf_c dmp_c dmn_c out_p_c out_n_c                buf
-Xexc_c    ib_exc_c ib_exc_c vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-Vinj_c    ota_cm_c cmfb_c dc 0 ac {vac}
-Iinj_c    0 cmfb_c dc 0 ac {iac}
-Vsol_p_c  sol_p_c 0 1.0
-Vsol_n_c  sol_n_c 0 1.0
-Cdl_p_c   es_p_c sol_p_c 20n
-Rct_p_c   es_p_c sol_p_c 5Meg
-Cdl_n_c   es_n_c sol_n_c 20n
-Rct_n_c   es_n_c sol_n_c 5Meg
-Cw_outp_c outp_c 0 30f
-Cw_outn_c outn_c 0 30f
-Cadc_p_c  out_p_c 0 5p
-Cadc_n_c  out_n_c 0 5p
+* Common-mode loop, broken where the CMFB diode drives the gates of the
+* folding sinks. The source impedance moves the summing nodes' common mode
+* through Cs, so this loop is taken at both resistances as well.
+.subckt gf_amp_cm_loop vdd vddd vref rst_amp dem blk sol
++ rhalf=208.5
+Xbias   vdd 0 vref ib_exc ib_amp ib_buf                      bias
+Xab     vdd 0 ib_amp vbn vbpc vbnc vcm                       amp_bias
+Xota    vdd 0 tail foldn foldp outp outn ota_cm ib_amp vbn vbpc vbnc amp_ota
+Xcmfb   vdd 0 outp outn vcm ib_amp cmfb                      amp_cmfb
+Xcore   0 tail foldn foldp sum_p sum_n es_p es_n outp outn   amp_core
+Xfb     vdd 0 rst_amp sum_p sum_n outp outn                  amp_feedback
+Xdemod  vdd 0 vddd outp outn dem blk dmp dmn                 demod
+Xbuf    vdd 0 ib_buf dmp dmn out_p out_n                     buf
+Xexc    ib_exc ib_exc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+Vinj    ota_cm cmfb dc 0 ac {vac}
+Iinj    0 cmfb dc 0 ac {iac}
+Rin_p   sol sol_p {rhalf}
+Rin_n   sol sol_n {rhalf}
+Cdl_p   es_p sol_p 20n
+Rct_p   es_p sol_p 5Meg
+Cdl_n   es_n sol_n 20n
+Rct_n   es_n sol_n 5Meg
+Cpad_p  es_p 0 5p
+Cpad_n  es_n 0 5p
+Cw_outp outp 0 30f
+Cw_outn outn 0 30f
+Cadc_p  out_p 0 5p
+Cadc_n  out_n 0 5p
+.ends gf_amp_cm_loop
+
+Xamp_417   vdd vddd vref rst_off dem blk sol gf_amp_diff_loop rhalf=208.5
+Xamp_21k   vdd vddd vref rst_off dem blk sol gf_amp_diff_loop rhalf=10.65k
+Xcmfb_417  vdd vddd vref rst_off dem blk sol gf_amp_cm_loop   rhalf=208.5
+Xcmfb_21k  vdd vddd vref rst_off dem blk sol gf_amp_cm_loop   rhalf=10.65k
 
 * ------------------------------------------------------------------------------
 * V-to-I bias loop
@@ -135,26 +154,39 @@ optran 1 1 1 100n 300u 0
 
 * voltage injection
 op
-let op_vdd        = v(vdd)
-let op_amp_sum_p  = v(sum_p_d)
-let op_amp_sum_n  = v(sum_n_d)
-let op_amp_out_p  = v(outp_d)
-let op_amp_out_n  = v(outn_d)
-let op_cmfb_sum_p = v(sum_p_c)
-let op_cmfb_sum_n = v(sum_n_c)
-let op_cmfb_out_p = v(outp_c)
-let op_cmfb_out_n = v(outn_c)
-let op_vtoi_fb    = v(fb_v)
-let op_buf_fb     = v(fb_b)
-let op_buf_in     = v(mid)
-let op_buf_out_p  = v(out_p_b)
-let op_buf_out_n  = v(out_n_b)
-print op_vdd op_amp_sum_p op_amp_sum_n op_amp_out_p op_amp_out_n
-print op_cmfb_sum_p op_cmfb_sum_n op_cmfb_out_p op_cmfb_out_n
+let op_vdd                = v(vdd)
+let op_amp_417_sum_p      = v(xamp_417.sum_p)
+let op_amp_417_sum_n      = v(xamp_417.sum_n)
+let op_amp_417_out_p      = v(xamp_417.outp)
+let op_amp_417_out_n      = v(xamp_417.outn)
+let op_amp_21k_sum_p      = v(xamp_21k.sum_p)
+let op_amp_21k_sum_n      = v(xamp_21k.sum_n)
+let op_amp_21k_out_p      = v(xamp_21k.outp)
+let op_amp_21k_out_n      = v(xamp_21k.outn)
+let op_cmfb_417_sum_p     = v(xcmfb_417.sum_p)
+let op_cmfb_417_sum_n     = v(xcmfb_417.sum_n)
+let op_cmfb_417_out_p     = v(xcmfb_417.outp)
+let op_cmfb_417_out_n     = v(xcmfb_417.outn)
+let op_cmfb_21k_sum_p     = v(xcmfb_21k.sum_p)
+let op_cmfb_21k_sum_n     = v(xcmfb_21k.sum_n)
+let op_cmfb_21k_out_p     = v(xcmfb_21k.outp)
+let op_cmfb_21k_out_n     = v(xcmfb_21k.outn)
+let op_vtoi_fb            = v(fb_v)
+let op_buf_fb             = v(fb_b)
+let op_buf_in             = v(mid)
+let op_buf_out_p          = v(out_p_b)
+let op_buf_out_n          = v(out_n_b)
+print op_vdd
+print op_amp_417_sum_p op_amp_417_sum_n op_amp_417_out_p op_amp_417_out_n
+print op_amp_21k_sum_p op_amp_21k_sum_n op_amp_21k_out_p op_amp_21k_out_n
+print op_cmfb_417_sum_p op_cmfb_417_sum_n op_cmfb_417_out_p op_cmfb_417_out_n
+print op_cmfb_21k_sum_p op_cmfb_21k_sum_n op_cmfb_21k_out_p op_cmfb_21k_out_n
 print op_vtoi_fb op_buf_fb op_buf_in op_buf_out_p op_buf_out_n
 ac dec 20 1 1G
-wrdata amp_v.dat v(ota_p_d)-v(ota_n_d) v(outp_d)-v(outn_d)
-wrdata cmfb_v.dat v(cmfb_c) v(ota_cm_c)
+wrdata amp_417_v.dat  v(xamp_417.ota_p)-v(xamp_417.ota_n) v(xamp_417.outp)-v(xamp_417.outn)
+wrdata amp_21k_v.dat  v(xamp_21k.ota_p)-v(xamp_21k.ota_n) v(xamp_21k.outp)-v(xamp_21k.outn)
+wrdata cmfb_417_v.dat v(xcmfb_417.cmfb) v(xcmfb_417.ota_cm)
+wrdata cmfb_21k_v.dat v(xcmfb_21k.cmfb) v(xcmfb_21k.ota_cm)
 wrdata vtoi_v.dat v(gate_x_v) v(gate_y_v)
 wrdata buf_p_v.dat v(out_p_b) v(inn_p_b)
 wrdata buf_n_v.dat v(out_n_b) v(inn_n_b)
@@ -164,26 +196,39 @@ alterparam vac=0
 alterparam iac=1
 reset
 op
-let op2_vdd        = v(vdd)
-let op2_amp_sum_p  = v(sum_p_d)
-let op2_amp_sum_n  = v(sum_n_d)
-let op2_amp_out_p  = v(outp_d)
-let op2_amp_out_n  = v(outn_d)
-let op2_cmfb_sum_p = v(sum_p_c)
-let op2_cmfb_sum_n = v(sum_n_c)
-let op2_cmfb_out_p = v(outp_c)
-let op2_cmfb_out_n = v(outn_c)
-let op2_vtoi_fb    = v(fb_v)
-let op2_buf_fb     = v(fb_b)
-let op2_buf_in     = v(mid)
-let op2_buf_out_p  = v(out_p_b)
-let op2_buf_out_n  = v(out_n_b)
-print op2_vdd op2_amp_sum_p op2_amp_sum_n op2_amp_out_p op2_amp_out_n
-print op2_cmfb_sum_p op2_cmfb_sum_n op2_cmfb_out_p op2_cmfb_out_n
+let op2_vdd                = v(vdd)
+let op2_amp_417_sum_p      = v(xamp_417.sum_p)
+let op2_amp_417_sum_n      = v(xamp_417.sum_n)
+let op2_amp_417_out_p      = v(xamp_417.outp)
+let op2_amp_417_out_n      = v(xamp_417.outn)
+let op2_amp_21k_sum_p      = v(xamp_21k.sum_p)
+let op2_amp_21k_sum_n      = v(xamp_21k.sum_n)
+let op2_amp_21k_out_p      = v(xamp_21k.outp)
+let op2_amp_21k_out_n      = v(xamp_21k.outn)
+let op2_cmfb_417_sum_p     = v(xcmfb_417.sum_p)
+let op2_cmfb_417_sum_n     = v(xcmfb_417.sum_n)
+let op2_cmfb_417_out_p     = v(xcmfb_417.outp)
+let op2_cmfb_417_out_n     = v(xcmfb_417.outn)
+let op2_cmfb_21k_sum_p     = v(xcmfb_21k.sum_p)
+let op2_cmfb_21k_sum_n     = v(xcmfb_21k.sum_n)
+let op2_cmfb_21k_out_p     = v(xcmfb_21k.outp)
+let op2_cmfb_21k_out_n     = v(xcmfb_21k.outn)
+let op2_vtoi_fb            = v(fb_v)
+let op2_buf_fb             = v(fb_b)
+let op2_buf_in             = v(mid)
+let op2_buf_out_p          = v(out_p_b)
+let op2_buf_out_n          = v(out_n_b)
+print op2_vdd
+print op2_amp_417_sum_p op2_amp_417_sum_n op2_amp_417_out_p op2_amp_417_out_n
+print op2_amp_21k_sum_p op2_amp_21k_sum_n op2_amp_21k_out_p op2_amp_21k_out_n
+print op2_cmfb_417_sum_p op2_cmfb_417_sum_n op2_cmfb_417_out_p op2_cmfb_417_out_n
+print op2_cmfb_21k_sum_p op2_cmfb_21k_sum_n op2_cmfb_21k_out_p op2_cmfb_21k_out_n
 print op2_vtoi_fb op2_buf_fb op2_buf_in op2_buf_out_p op2_buf_out_n
 ac dec 20 1 1G
-wrdata amp_i.dat (i(vinj_p_d)-i(vinj_n_d))/2
-wrdata cmfb_i.dat i(vinj_c)
+wrdata amp_417_i.dat  (i(v.xamp_417.vinj_p)-i(v.xamp_417.vinj_n))/2
+wrdata amp_21k_i.dat  (i(v.xamp_21k.vinj_p)-i(v.xamp_21k.vinj_n))/2
+wrdata cmfb_417_i.dat i(v.xcmfb_417.vinj)
+wrdata cmfb_21k_i.dat i(v.xcmfb_21k.vinj)
 wrdata vtoi_i.dat i(vinj_v)
 wrdata buf_p_i.dat i(vinj_bp)
 wrdata buf_n_i.dat i(vinj_bn)

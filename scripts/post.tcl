@@ -80,7 +80,10 @@ proc bench_offset {folder} {
 # Operating point of each AC run, as printed by the stab bench before it. The
 # summing-node range is the amplifier input range of the architecture
 # (section 4). A small-signal figure from any other bias is not printed.
+# The amplifier's two loops are taken with the cell at 417 ohm and 21.3 kohm,
+# and each figure is the worse of the two.
 set stab_runs                {op op2}
+set stab_amp_loops           {amp_417 amp_21k cmfb_417 cmfb_21k}
 set stab_summing_range       {1.4 1.95}
 set stab_output_cm_tolerance 0.05
 set stab_bias_target         1.2
@@ -95,11 +98,11 @@ proc stab_window {name value low high} {
 
 proc stab_operating_point {values run} {
     global stab_summing_range stab_output_cm_tolerance stab_bias_target
-    global stab_bias_tolerance stab_follower_offset
+    global stab_bias_tolerance stab_follower_offset stab_amp_loops
     lassign [figures::need $values ${run}_vdd ${run}_buf_in] vdd follower_in
     lassign $stab_summing_range low high
 
-    foreach loop {amp cmfb} {
+    foreach loop $stab_amp_loops {
         foreach side {sum_p sum_n} {
             set name ${run}_${loop}_$side
             stab_window $name [lindex [figures::need $values $name] 0] $low $high
@@ -128,12 +131,21 @@ proc bench_stab {folder} {
     }
 
     set results {}
-    foreach {figure loops} {amp_pm_deg amp cmfb_pm_deg cmfb vtoi_pm_deg vtoi buf_pm_deg {buf_p buf_n}} {
+    foreach {figure loops} {
+        amp_pm_deg  {amp_417 amp_21k}
+        cmfb_pm_deg {cmfb_417 cmfb_21k}
+        vtoi_pm_deg vtoi
+        buf_pm_deg  {buf_p buf_n}
+    } {
         set margins {}
         foreach loop $loops {
             lassign [figures::probe_loop_gain [file join $folder ${loop}_v.dat] \
                                               [file join $folder ${loop}_i.dat]] frequencies gains
-            lappend margins [figures::phase_margin $frequencies $gains]
+            set margin [figures::phase_margin $frequencies $gains]
+            lappend margins $margin
+            if {[regexp {^(amp|cmfb)_(\w+)$} $loop -> block resistance]} {
+                lappend results ${block}_pm_${resistance}_deg $margin
+            }
         }
         lappend results $figure [tcl::mathfunc::min {*}$margins]
     }

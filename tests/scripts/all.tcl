@@ -249,24 +249,32 @@ proc stab_run {case gains} {
     return $folder
 }
 
-set stab_gains {amp 100.0 cmfb 300.0 vtoi 1000.0 buf_p 3000.0 buf_n 200.0}
+set stab_gains {amp_417 100.0 amp_21k 150.0 cmfb_417 300.0 cmfb_21k 200.0
+                vtoi 1000.0 buf_p 3000.0 buf_n 200.0}
 
-test stab-known {each loop gives its own exact margin, the worse buffer counts} -body {
+test stab-known {each loop gives its own exact margin, the worse source and buffer count} -body {
     set figures [post stab [stab_run stab_known $stab_gains]]
-    list [near [dict get $figures amp_pm_deg]  [two_pole_margin 100.0]  0.2] \
-         [near [dict get $figures cmfb_pm_deg] [two_pole_margin 300.0]  0.2] \
-         [near [dict get $figures vtoi_pm_deg] [two_pole_margin 1000.0] 0.2] \
-         [near [dict get $figures buf_pm_deg]  [two_pole_margin 3000.0] 0.2]
-} -result {1 1 1 1}
+    list [near [dict get $figures amp_pm_deg]      [two_pole_margin 150.0]  0.2] \
+         [near [dict get $figures amp_pm_417_deg]  [two_pole_margin 100.0]  0.2] \
+         [near [dict get $figures amp_pm_21k_deg]  [two_pole_margin 150.0]  0.2] \
+         [near [dict get $figures cmfb_pm_deg]     [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures cmfb_pm_417_deg] [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures cmfb_pm_21k_deg] [two_pole_margin 200.0]  0.2] \
+         [near [dict get $figures vtoi_pm_deg]     [two_pole_margin 1000.0] 0.2] \
+         [near [dict get $figures buf_pm_deg]      [two_pole_margin 3000.0] 0.2]
+} -result {1 1 1 1 1 1 1 1}
 
-test stab-orders {the worse buffer counts in either order} -body {
-    set figures [post stab [stab_run stab_known {amp 100.0 cmfb 300.0 vtoi 1000.0 buf_p 200.0 buf_n 3000.0}]]
-    near [dict get $figures buf_pm_deg] [two_pole_margin 3000.0] 0.2
-} -result 1
+test stab-orders {the worse source and buffer count in either order} -body {
+    set figures [post stab [stab_run stab_known {amp_417 150.0 amp_21k 100.0 cmfb_417 200.0 cmfb_21k 300.0
+                                                  vtoi 1000.0 buf_p 200.0 buf_n 3000.0}]]
+    list [near [dict get $figures amp_pm_deg]  [two_pole_margin 150.0]  0.2] \
+         [near [dict get $figures cmfb_pm_deg] [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures buf_pm_deg]  [two_pole_margin 3000.0] 0.2]
+} -result {1 1 1}
 
 test stab-op-low {a summing node far below its range prints no margin} -body {
     post stab [stab_run stab_op_low $stab_gains]
-} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_amp_sum_p = 0\.6231 V is outside}
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_amp_21k_sum_p = 0\.6231 V is outside}
 
 test stab-op-follower {a follower 30 mV above its input in the second run prints no margin} -body {
     post stab [stab_run stab_op_follower $stab_gains]
