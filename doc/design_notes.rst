@@ -118,9 +118,20 @@ a bench is named. The bench figures come from the schematic as well.
        while it sources 1 fA, so the summing nodes' steady bias depends on
        junction leakage.
      - The stack's resistance rises steeply at such currents.
-     - Open. A 2/2 um stack would drop 61 mV at 5 fA and still give R Cf of
-       1.04 s at ff_hot. The design is not changed until the leakage at each
-       corner is checked.
+     - Open. The steady bench opens the reset once and holds the amplifier
+       for 1000 s. At ff_hot the summing nodes settle at 1.784 V, 45 mV
+       below the outputs. At tt and ss_cold they are still falling at the
+       end, at 1.628 V and 1.499 V, by 15.8 mV and 8.0 mV in the last
+       500 s. In a 2000 s run at ss_cold, gmin of 1e-12 S instead of
+       1e-18 S moved no printed digit. A deck of
+       amp_feedback alone, with its outputs held and 1 fF on each summing
+       node, settles at 0.98 V at tt and 1.06 V at ss_cold. The leak is the
+       reset switch, because with a 2/2 um stack and no switches ss_cold sits
+       2 mV below the outputs. With the switches, ss_cold settles at 1.18 V
+       with a 2/2 um stack, 1.24 V with one 2/2 um pair, 1.33 V with a 2/1 um
+       stack, 1.47 V with one 4/1 um pair and 1.44 V with a 2/2 um stack and
+       1/0.5 um switches. The circuit is not changed, because none of these
+       has been checked for R Cf, droop at full swing and noise.
    * - amp_core
      - Magic's cap_cmim generator clamped the unit at 30 um.
      - A limit of the kit's Magic generator.
@@ -423,3 +434,23 @@ circuits. They are recorded because each one shaped the benches.
      - One swept analysis from 10 Hz to 1 MHz gives both. The figure is its
        point at 1 kHz, which post.tcl checks, and it read 19.349 nV/rtHz at
        tt, as the one-point analysis had.
+   * - In the steady bench the summing nodes fell by about 0.7 mV/s at
+       ss_cold over 60 s and 1 mV/s at ff_hot over 100 s, and a 50 s run at
+       tt took about 3700 steps.
+     - Roundoff in the kit's cap_cmim, which puts 55 mohm in series with each
+       unit. At 1.5 V a roundoff of 2e-16 V across it is 4 fA. A deck of
+       amp_feedback and the schematic amp_core with the outputs held fell by
+       1.1 mV/s at ss_cold, by 0.018 mV/s with 1 ohm in place of 55 mohm,
+       by 0.015 mV/s with plain capacitors and by 0.014 mV/s with the kit's
+       units and the summing nodes near 0 V. A vntol of 1e-12 V did not
+       change it, and abstol of 1e-18 A or reltol of 1e-5 lost the
+       operating point.
+     - The ground of the steady bench sits vdd/2 below node 0, so the
+       summing nodes sit near 0 V. A run of 1000 s then takes under a
+       minute at every corner.
+   * - A steady run with a 10 s largest step stopped at its first time point
+       ("Transient op failed, timestep too small"), with stop times of
+       1000 s and 1e5 s. A 2000 s run at tt took more than 4.5 min, where
+       1000 s took 42 s.
+     - Not isolated.
+     - The largest step stays at 1 s and the run stops at 1000 s.

@@ -162,6 +162,30 @@ proc bench_noise {folder} {
     print_figure vn_nv $noise
 }
 
+# Summing nodes in continuous use, 1000 s after the reset has opened once.
+# The figures are printed before the bias is checked, so a node outside the
+# input range is seen in the log as well as stopping the script. The pair's
+# margin is its gate-to-drain voltage, because the extracted core gives no
+# vdsat to compare Vsd with.
+set steady_reset_open_v 0.05
+
+proc bench_steady {folder} {
+    global steady_reset_open_v
+    set values [figures::read_measures [file join $folder run.log]]
+    lassign [figures::need $values vdd_v rst_v sum_p_early sum_n_early sum_p_v sum_n_v \
+                                   out_p_v out_n_v foldn_v foldp_v] \
+        vdd reset early_p early_n sum_p sum_n out_p out_n foldn foldp
+    figures::within rst_v $reset -$steady_reset_open_v $steady_reset_open_v
+
+    print_figure sum_low_v  [expr {min($sum_p, $sum_n)}]
+    print_figure sum_high_v [expr {max($sum_p, $sum_n)}]
+    print_figure drift_mv   [expr {1e3 * [figures::largest_magnitude \
+                                   [list [expr {$sum_p - $early_p}] [expr {$sum_n - $early_n}]]]}]
+    print_figure pair_gd_v  [expr {min($sum_p - $foldn, $sum_n - $foldp)}]
+
+    figures::check_amp_bias $vdd $sum_p $sum_n [expr {($out_p + $out_n) / 2.0}]
+}
+
 # Return loop at 417 ohm and 21.3 kohm, reset open and closed. The operating
 # point of each AC run is checked first, because a failed one becomes a
 # transient one and its margins would still print. The summing nodes must sit

@@ -407,6 +407,45 @@ test noise-bias-edges {both ends of the input range are inside it} -body {
 } -result {0 0 1}
 
 # ------------------------------------------------------------------------------
+# Steady summing-node bias
+# ------------------------------------------------------------------------------
+proc steady_figures {case} {
+    set figures [post steady [file join $::cases $case]]
+    list [near [dict get $figures sum_low_v] 1.662 1e-9] \
+         [near [dict get $figures sum_high_v] 1.670 1e-9] \
+         [near [dict get $figures drift_mv] 5.0 1e-6] \
+         [near [dict get $figures pair_gd_v] 1.320 1e-9]
+}
+
+test steady-known {the lower node, the larger drift and the smaller gate-to-drain voltage count} -body {
+    steady_figures steady_known
+} -result {1 1 1 1}
+
+test steady-swapped {the same figures with the sides exchanged and the drift falling} -body {
+    steady_figures steady_swapped
+} -result {1 1 1 1}
+
+test steady-low-sum {a summing node below 1.4 V stops the script} -body {
+    post steady [file join $cases steady_low_sum]
+} -returnCodes error -match glob -result {*sum_low_v = 1.38*summing node inn at 1.3800 V*}
+
+test steady-high-sum {a summing node above 1.95 V stops the script} -body {
+    post steady [file join $cases steady_high_sum]
+} -returnCodes error -match glob -result {*sum_high_v = 1.97*summing node inp at 1.9700 V*}
+
+test steady-reset-closed {a run whose reset never opened prints nothing} -body {
+    post steady [file join $cases steady_reset_closed]
+} -returnCodes error -match regexp -result {^(?!.*sum_low_v).*rst_v = 3\.3\S* is outside}
+
+test steady-missing {a run without a drain voltage prints nothing} -body {
+    post steady [file join $cases steady_missing]
+} -returnCodes error -match regexp -result {^(?!.*sum_low_v).*foldp_v is missing}
+
+test steady-garbled {a garbled summing node prints nothing} -body {
+    post steady [file join $cases steady_garbled]
+} -returnCodes error -match regexp -result {^(?!.*sum_low_v).*not a number}
+
+# ------------------------------------------------------------------------------
 # Channel runs of one case each
 # ------------------------------------------------------------------------------
 source [file join $root scripts channel_runs.tcl]
