@@ -125,10 +125,10 @@ a bench is named. The bench figures come from the schematic as well.
        500 s. In a 2000 s run at ss_cold, gmin of 1e-12 S instead of
        1e-18 S moved no printed digit. A deck of
        amp_feedback alone, with its outputs held and 1 fF on each summing
-       node, settles at 0.98 V at tt and 1.06 V at ss_cold. The leak is the
-       reset switch, because with a 2/2 um stack and no switches ss_cold sits
-       2 mV below the outputs. With the switches, ss_cold settles at 1.18 V
-       with a 2/2 um stack, 1.24 V with one 2/2 um pair, 1.33 V with a 2/1 um
+       node, reaches 0.98 V at tt and 1.06 V at ss_cold within 100 s. The
+       leak is the reset switch, because with a 2/2 um stack and no switches
+       ss_cold sits 2 mV below the outputs. With the switches, ss_cold
+       reaches 1.18 V with a 2/2 um stack, 1.24 V with one 2/2 um pair, 1.33 V with a 2/1 um
        stack, 1.47 V with one 4/1 um pair and 1.44 V with a 2/2 um stack and
        1/0.5 um switches. The circuit is not changed, because none of these
        has been checked for R Cf, droop at full swing and noise.
