@@ -118,20 +118,20 @@ a bench is named. The bench figures come from the schematic as well.
        while it sources 1 fA, so the summing nodes' steady bias depends on
        junction leakage.
      - The stack's resistance rises steeply at such currents.
-     - Open. The steady bench opens the reset once and holds the amplifier
-       for 1000 s. At ff_hot the summing nodes settle at 1.784 V, 45 mV
-       below the outputs. At tt and ss_cold they are still falling at the
-       end, at 1.628 V and 1.499 V, by 15.8 mV and 8.0 mV in the last
-       500 s. In a 2000 s run at ss_cold, gmin of 1e-12 S instead of
-       1e-18 S moved no printed digit. A deck of
-       amp_feedback alone, with its outputs held and 1 fF on each summing
-       node, reaches 0.98 V at tt and 1.06 V at ss_cold within 100 s. The
-       leak is the reset switch, because with a 2/2 um stack and no switches
-       ss_cold sits 2 mV below the outputs. With the switches, ss_cold
-       reaches 1.18 V with a 2/2 um stack, 1.24 V with one 2/2 um pair, 1.33 V with a 2/1 um
-       stack, 1.47 V with one 4/1 um pair and 1.44 V with a 2/2 um stack and
-       1/0.5 um switches. The circuit is not changed, because none of these
-       has been checked for R Cf, droop at full swing and noise.
+     - Open. The steady bench opens the reset once and holds the amplifier for
+       1000 s. At ff_hot the summing nodes settle at 1.784 V, 45 mV below the
+       outputs. At tt and ss_cold they are still falling at the end, at 1.628
+       V and 1.499 V, by 15.8 mV and 8.0 mV in the last 500 s. In a 2000 s run
+       at ss_cold, gmin of 1e-12 S instead of 1e-18 S moved no printed digit.
+       A deck of amp_feedback alone, with its outputs held and 1 fF on each
+       summing node, reaches 0.98 V at tt and 1.06 V at ss_cold within 100 s.
+       The leak is the reset switch, because with a 2/2 um stack and no
+       switches ss_cold sits 2 mV below the outputs. With the switches,
+       ss_cold reaches 1.18 V with a 2/2 um stack, 1.24 V with one 2/2 um
+       pair, 1.33 V with a 2/1 um stack, 1.47 V with one 4/1 um pair and 1.44
+       V with a 2/2 um stack and 1/0.5 um switches. The circuit is not
+       changed, because none of these has been checked for R Cf, droop at full
+       swing and noise.
    * - amp_core
      - Magic's cap_cmim generator clamped the unit at 30 um.
      - A limit of the kit's Magic generator.
