@@ -297,24 +297,32 @@ proc stab_run {case gains} {
     return $folder
 }
 
-set stab_gains {amp 100.0 cmfb 300.0 vtoi 1000.0 buf_p 3000.0 buf_n 200.0}
+set stab_gains {amp_417 100.0 amp_21k 150.0 cmfb_417 300.0 cmfb_21k 200.0
+                vtoi 1000.0 buf_p 3000.0 buf_n 200.0}
 
-test stab-known {each loop gives its own exact margin, the worse buffer counts} -body {
+test stab-known {each loop gives its own exact margin, the worse source and buffer count} -body {
     set figures [post stab [stab_run stab_known $stab_gains]]
-    list [near [dict get $figures amp_pm_deg]  [two_pole_margin 100.0]  0.2] \
-         [near [dict get $figures cmfb_pm_deg] [two_pole_margin 300.0]  0.2] \
-         [near [dict get $figures vtoi_pm_deg] [two_pole_margin 1000.0] 0.2] \
-         [near [dict get $figures buf_pm_deg]  [two_pole_margin 3000.0] 0.2]
-} -result {1 1 1 1}
+    list [near [dict get $figures amp_pm_deg]      [two_pole_margin 150.0]  0.2] \
+         [near [dict get $figures amp_pm_417_deg]  [two_pole_margin 100.0]  0.2] \
+         [near [dict get $figures amp_pm_21k_deg]  [two_pole_margin 150.0]  0.2] \
+         [near [dict get $figures cmfb_pm_deg]     [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures cmfb_pm_417_deg] [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures cmfb_pm_21k_deg] [two_pole_margin 200.0]  0.2] \
+         [near [dict get $figures vtoi_pm_deg]     [two_pole_margin 1000.0] 0.2] \
+         [near [dict get $figures buf_pm_deg]      [two_pole_margin 3000.0] 0.2]
+} -result {1 1 1 1 1 1 1 1}
 
-test stab-orders {the worse buffer counts in either order} -body {
-    set figures [post stab [stab_run stab_known {amp 100.0 cmfb 300.0 vtoi 1000.0 buf_p 200.0 buf_n 3000.0}]]
-    near [dict get $figures buf_pm_deg] [two_pole_margin 3000.0] 0.2
-} -result 1
+test stab-orders {the worse source and buffer count in either order} -body {
+    set figures [post stab [stab_run stab_known {amp_417 150.0 amp_21k 100.0 cmfb_417 200.0 cmfb_21k 300.0
+                                                  vtoi 1000.0 buf_p 200.0 buf_n 3000.0}]]
+    list [near [dict get $figures amp_pm_deg]  [two_pole_margin 150.0]  0.2] \
+         [near [dict get $figures cmfb_pm_deg] [two_pole_margin 300.0]  0.2] \
+         [near [dict get $figures buf_pm_deg]  [two_pole_margin 3000.0] 0.2]
+} -result {1 1 1}
 
 test stab-op-low {a summing node far below its range prints no margin} -body {
     post stab [stab_run stab_op_low $stab_gains]
-} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_amp_sum_p = 0\.6231 V is outside}
+} -returnCodes error -match regexp -result {^(?!.*pm_deg).*op_amp_21k_sum_p = 0\.6231 V is outside}
 
 test stab-op-follower {a follower 30 mV above its input in the second run prints no margin} -body {
     post stab [stab_run stab_op_follower $stab_gains]
@@ -445,6 +453,45 @@ test noise-bias-edges {both ends of the input range are inside it} -body {
          [catch {figures::check_amp_bias 3.0 1.95 1.4 1.59}] \
          [catch {figures::check_amp_bias 3.0 1.95 1.4 1.61}]
 } -result {0 0 1}
+
+# ------------------------------------------------------------------------------
+# Steady summing-node bias
+# ------------------------------------------------------------------------------
+proc steady_figures {case} {
+    set figures [post steady [file join $::cases $case]]
+    list [near [dict get $figures sum_low_v] 1.662 1e-9] \
+         [near [dict get $figures sum_high_v] 1.670 1e-9] \
+         [near [dict get $figures drift_mv] 5.0 1e-6] \
+         [near [dict get $figures pair_gd_v] 1.320 1e-9]
+}
+
+test steady-known {the lower node, the larger drift and the smaller gate-to-drain voltage count} -body {
+    steady_figures steady_known
+} -result {1 1 1 1}
+
+test steady-swapped {the same figures with the sides exchanged and the drift falling} -body {
+    steady_figures steady_swapped
+} -result {1 1 1 1}
+
+test steady-low-sum {a summing node below 1.4 V stops the script} -body {
+    post steady [file join $cases steady_low_sum]
+} -returnCodes error -match glob -result {*sum_low_v = 1.38*summing node inn at 1.3800 V*}
+
+test steady-high-sum {a summing node above 1.95 V stops the script} -body {
+    post steady [file join $cases steady_high_sum]
+} -returnCodes error -match glob -result {*sum_high_v = 1.97*summing node inp at 1.9700 V*}
+
+test steady-reset-closed {a run whose reset never opened prints nothing} -body {
+    post steady [file join $cases steady_reset_closed]
+} -returnCodes error -match regexp -result {^(?!.*sum_low_v).*rst_v = 3\.3\S* is outside}
+
+test steady-missing {a run without a drain voltage prints nothing} -body {
+    post steady [file join $cases steady_missing]
+} -returnCodes error -match regexp -result {^(?!.*sum_low_v).*foldp_v is missing}
+
+test steady-garbled {a garbled summing node prints nothing} -body {
+    post steady [file join $cases steady_garbled]
+} -returnCodes error -match regexp -result {^(?!.*sum_low_v).*not a number}
 
 # ------------------------------------------------------------------------------
 # Channel runs of one case each
