@@ -423,3 +423,40 @@ circuits. They are recorded because each one shaped the benches.
      - One swept analysis from 10 Hz to 1 MHz gives both. The figure is its
        point at 1 kHz, which post.tcl checks, and it read 19.349 nV/rtHz at
        tt, as the one-point analysis had.
+   * - A one-channel deck spends about two thirds of its time points at the
+       phase edges. In the first 0.75 ms of edc's 417_0 case at tt, 2711
+       of the 3618 points of ticks 0 to 67 fell in the 10 edge ticks (160
+       to 420 points each, against 16 in every other tick), 2444 of them
+       within 0.25 us of the start of the tick.
+     - From about 70 ns into each 100 ns bridge ramp the level shifters and
+       gate drivers of exc turn one after the other, each with edges of
+       about 100 ps on 3.3 V nodes (31 V/ns on gate_dum), and ngspice
+       follows every turn with steps of 3 ps to 50 ps. The deck holds
+       XSPICE devices, so ngspice sets trtol from 7 to 1 for the whole
+       circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log)
+       and ignores trtol in .options: trtol 1 and 14 gave the same 4952
+       points, as did itl4 30 and 100, and 20 pF or 2 nF in place of the
+       200 pF on vdd changed the count by less than 0.3 %.
+     - Not mended. The looser step controls in the next row take a quarter
+       to a third of the points out of the edges and each stopped some run.
+       The record is doc/runs/cost.txt.
+   * - Looser step control stopped channel runs with a time step too small
+       on vdd. chgtol 1e-13 stopped edc at ss_cold at 7.1 us (vdd ramp) and
+       at ff_hot at 2255.9 us (c = 6), and netdc at ff_hot at 1755.9 us
+       (c = 70). ``set xtrtol=3`` and ``set xtrtol=2`` (the control
+       variable that overrides the XSPICE trtol) each stopped edc at ff_hot
+       at 2732.5 us (c = 67, -200 mV on ea_p). On the first 0.75 ms at tt,
+       chgtol 1e-12 stopped at 716.9 us, xtrtol 7 at 25.8 us in the vddd
+       ramp, and xtrtol 3 with chgtol 1e-13 at 709.1 us, or at 716.9 us
+       with KLU.
+     - With ngdebug set, the whole solution is NaN from the first failed
+       step. At 709.1 us it came 70 ns into the c = 64 bridge ramp, while
+       the dum shifter's latch turned, after a step of 3 ns where the
+       present settings had come down to 1 ns. Every stop fell at a bridge
+       edge or in a supply ramp, where latches turn. With invalid-operation
+       traps on, PSP's evaluation already raises them in ordinary steps (a
+       log of -27.4), so the operation that makes the NaN was not found.
+     - The channel decks keep reltol 1e-4, ngspice's chgtol and the XSPICE
+       trtol of 1. In the cases that ran, the looser settings moved the
+       outputs by at most 2 uV and the dummy node by at most 2.8 mV, and
+       took 9 % (xtrtol 2) to 36 % (chgtol 1e-13) off a case's time.
