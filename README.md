@@ -183,20 +183,35 @@ terminal 1.64 V and the highest dummy node 1.74 V, all met.
 
 ## 5. Run times and open items
 
-The last clean-clone CI run took 2813 s (47 min) on 8 cores, over the
-30 min aim of the architecture's time budget. The channel's benches took
-2141 s and its planted faults 658 s, because signoff reruns a fault's row
-at every corner. The model bench runs its three block decks, a chan deck of
-its own and the model at 14 points, about 6 min a corner under CI load, and
-the blanking fault aimed at it took 657 s. A chan run (three channels,
-2.21 ms, `signoff sim signoff/gleanfront.toml chan --corner tt` on an
-otherwise idle machine, transistors with the core extracted) took 271 s,
-90 s a channel against the 60 s target, and netdc's 132 one-channel
-transients are still the largest share of the channel's benches. The load
-of ngspice's models is 81 % of a channel's time, and reltol stays at 1e-4,
-because a looser tolerance has not been tried at every corner and sample
-(design notes, section 2). The two configurations run side by side, and
-the drawn core's finished in 7 min.
+The last clean-clone CI run took 2813 s (47 min) on 8 cores with channel
+decks of 2.21 ms. The channel's benches took 2141 s and its planted faults
+658 s, because signoff reruns a fault's row at every corner. The drawn
+core's configuration runs beside the channel's and finished in 7 min.
+
+With the 4.21 ms decks each channel bench was timed alone with
+`signoff sim ... --samples 0` (doc/runs/cost.txt), and the following table
+gives the core-minutes that CI's runs add up to.
+
+| Bench | Runs in CI | CPU a run | Core-minutes |
+|---|---|---|---|
+| chan | 3 | 454 s to 482 s | 23 |
+| edc | 3 x 10 cases | 120 s to 128 s a case | 62 |
+| netdc | 3 x 11 x 4 cases | 144 s to 146 s a case | 318 |
+| offset | 31 | 118 s | 61 |
+| model, and its blanking fault | 3 + 3 | 639 s to 770 s | 71 |
+| startup, and its fault | 3 + 3 | 79 s | 8 |
+| stab, noise, retloop | 3 each | 107 s, 151 s, 124 s | 19 |
+| total | | | 563 |
+
+That is 70 min on 8 cores when every core is busy, inside CI's 90 min and
+over the 30 min aim. seq, flow, the sequencer fault and the build were not
+timed. About two thirds of a channel's time points fall at the phase edges,
+where exc's level shifters and gate drivers turn with 100 ps edges and
+ngspice, with XSPICE devices in the deck, holds trtol at 1. chgtol 1e-13
+and an XSPICE trtol of 2 or 3 took 9 % to 36 % off a case, but each stopped
+an edc or netdc run at ss_cold or ff_hot with a time step too small, so
+the decks keep reltol 1e-4 and ngspice's own step control (design notes,
+section 2).
 
 `signoff/pending` holds the open items, which CI prints: the 100 ns bridge
 edges of the sign-off benches (`bench_edges`) and the CI time
