@@ -437,7 +437,7 @@ circuits. They are recorded because each one shaped the benches.
        and ignores trtol in .options: trtol 1 and 14 gave the same 4952
        points, as did itl4 30 and 100, and 20 pF or 2 nF in place of the
        200 pF on vdd changed the count by less than 0.3 %.
-     - Not mended. The looser step controls in the next row take a quarter
+     - Not mended. The looser step controls in the next row take a fifth
        to a third of the points out of the edges and each stopped some run.
        The record is doc/runs/cost.txt.
    * - Looser step control stopped channel runs with a time step too small
@@ -459,4 +459,4 @@ circuits. They are recorded because each one shaped the benches.
      - The channel decks keep reltol 1e-4, ngspice's chgtol and the XSPICE
        trtol of 1. In the cases that ran, the looser settings moved the
        outputs by at most 2 uV and the dummy node by at most 2.8 mV, and
-       took 9 % (xtrtol 2) to 36 % (chgtol 1e-13) off a case's time.
+       took 2 % (xtrtol 2, netdc) to 36 % (chgtol 1e-13, edc) off a run.

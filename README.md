@@ -208,7 +208,7 @@ over the 30 min aim. seq, flow, the sequencer fault and the build were not
 timed. About two thirds of a channel's time points fall at the phase edges,
 where exc's level shifters and gate drivers turn with 100 ps edges and
 ngspice, with XSPICE devices in the deck, holds trtol at 1. chgtol 1e-13
-and an XSPICE trtol of 2 or 3 took 9 % to 36 % off a case, but each stopped
+and an XSPICE trtol of 2 or 3 took 2 % to 36 % off a run, but each stopped
 an edc or netdc run at ss_cold or ff_hot with a time step too small, so
 the decks keep reltol 1e-4 and ngspice's own step control (design notes,
 section 2).
