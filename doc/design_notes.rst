@@ -460,3 +460,14 @@ circuits. They are recorded because each one shaped the benches.
        trtol of 1. In the cases that ran, the looser settings moved the
        outputs by at most 2 uV and the dummy node by at most 2.8 mV, and
        took 2 % (xtrtol 2, netdc) to 36 % (chgtol 1e-13, edc) off a run.
+   * - KLU in place of Sparse 1.3 (``.options klu``) made netdc slower:
+       its cases at ss_cold and ff_hot took 202 s to 236 s against 127 s to
+       163 s. edc cases took 135 s to 151 s against 114 s to 129 s at
+       ss_cold, and 116 s to 131 s against 124 s to 137 s at ff_hot.
+     - Not isolated. The factorisation and solution take about a seventh of
+       a channel's time (3.6 s of 27 s in the first 0.75 ms at tt), so KLU
+       can save little. The points and iterations of these runs were not
+       counted.
+     - The channel decks keep Sparse 1.3. The figures of the cases that
+       ran moved by less than 0.4 uV at the output and 0.1 mV at the dummy
+       node.
