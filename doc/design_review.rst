@@ -254,10 +254,18 @@ the run that covers it.
      - L2_FIX
      - L2_COVER
    * - L3
-     - L3_CASE
+     - The stability bench drove the amplifier's sense inputs from ideal
+       1.0 V sources through the inner double layers alone. In the channel
+       at 21.3 kohm each sense node sees about 10 kohm, while Cs is 3.3 kohm
+       near the crossover, so the bench's feedback factor was not the
+       channel's.
      - minor
-     - L3_FIX
-     - L3_COVER
+     - The differential and common-mode loops each run at 417 ohm and
+       21.3 kohm, driven from the held solution through Rin/2, the inner
+       electrode and the 5 pF pads, and each row takes the worse margin.
+       The amplifier margin read 85.1, 81.5 and 86.3 degrees at tt, ss_cold
+       and ff_hot (84.1, 83.8 and 84.3 before).
+     - amplifier_phase_margin and cmfb_phase_margin (stab, every corner)
    * - L4
      - The dummy overlap after the 0.38 pF delay cells had never been
        measured, though the net DC budget rests on it, and a power-up race
@@ -270,15 +278,33 @@ the run that covers it.
        still leave open stands in signoff/pending.
      - chan at every corner
    * - L5
-     - L5_CASE
+     - The planted fault aimed at the model, a straight demodulator pair
+       that ignores blk, failed model_agreement only because the
+       transistors moved. The model's block runs never blank, so the model
+       itself stayed as it was.
      - minor
-     - L5_FIX
-     - L5_COVER
+     - A second circuit fault, one CMFB averaging resistor drawn from outp
+       in place of outn (tests/faults/cmfb_single_output.patch), bends the
+       amplifier block run that the model is fitted from. In a patched copy
+       the model's nonlinearity read 1.99, 2.33 and 0.36 % FS at tt, ss_cold
+       and ff_hot against at most 0.05. The blanking fault stays.
+     - model_nonlinearity (model, every corner), as a planted fault of
+       signoff/gleanfront.toml
    * - L6
-     - L6_CASE
+     - A channel cost about 41 s per simulated millisecond on one core, and
+       the right window roughly doubles the channel benches, netdc's 132
+       one-channel transients most of all.
      - serious
-     - L6_FIX
-     - L6_COVER
+     - The cost was traced to the phase edges, where two thirds of a
+       channel's time points fall. exc's shifters and gate drivers turn
+       with 100 ps edges there, and ngspice holds trtol at 1 for a deck
+       with XSPICE devices. chgtol 1e-13, an XSPICE trtol of 2 or 3 and
+       reltol 1e-3 each took points out of the edges but stopped a run at
+       some corner, and KLU was slower, so the decks keep their settings
+       (design notes, section 2). The CI time stays over the 30 min aim
+       and is listed as ci_time in signoff/pending.
+     - the CI time and each bench's core-minutes, printed by CI and given
+       in the README, and doc/runs/cost.txt
    * - L7
      - The records give odd harmonics only (1.2 mV at 1 kHz and 0.28 mV at
        3 kHz), the amplifier's offset of about 1 mV chopped into a square
