@@ -165,10 +165,12 @@ itself. The two agree within 0.003 % of full scale at tt.
    spec/model/tt). Model points from the real-number model, circles from
    transistors with the amplifier core extracted.
 
-In Figure 2 the amplifier output swings to about +-1.73 V, the demodulator
-output holds near 1.726 V with the switching kicks at the ends of each
-blanking window, and out_p - out_n moves by about 5 mV over the period as
-the hold filter follows the blanked windows.
+In Figure 2 the amplifier output swings to +1.728 V and -1.733 V, the
+demodulator output holds near 1.726 V with the switching kicks at the ends
+of each blanking window, and out_p - out_n moves by about 5 mV over the
+period. The amplifier's own offset of about 2.3 mV at its output makes the
+two half periods unequal, the demodulator turns that into a square wave,
+and the hold filter follows it. Its mean over whole periods is zero.
 
 .. figure:: period.png
 
@@ -238,8 +240,9 @@ Largest tone at 21.3 kohm, 1 kHz (dBFS)       -63.2
 The calibration on the 47 and 2400 uS/cm points removes the channel's gain
 and offset, so its largest residual at the other points equals the
 nonlinearity above. The 1 kHz tone and the odd harmonics after it (1.2 mV
-at 1 kHz and 0.28 mV at 3 kHz) are the amplifier's own offset of about 1 mV.
-The demodulator turns it into a square wave at the excitation frequency,
+at 1 kHz and 0.28 mV at 3 kHz) are the amplifier's own output offset of
+about 1 mV in the model's amplifier table at tt. The demodulator turns it
+into a square wave at the excitation frequency,
 which the 63 us pole of the hold filter barely attenuates. The ADC must
 therefore average the output over whole excitation periods, over which the
 square wave cancels and the offset stays out of the reading.
