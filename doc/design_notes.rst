@@ -250,9 +250,10 @@ circuits. They are recorded because each one shaped the benches.
      - The sign-off benches keep 100 ns bridge edges. ``make edges`` runs
        the four netdc cases at the three corners with the 10 ns analog
        phases (benches/phases.spice in place of benches/drivers.spice) and
-       records them in doc/runs/edges.txt: net DC 1.09 nA to 2.63 nA, the
-       highest driven terminal 1.64 V and the highest dummy node 1.74 V, all
-       met. The same net DC case read 2.7 nA and 1.35 nA at tt at 0.5 us
+       records them in doc/runs/edges.txt: net DC 0.63 nA to 1.41 nA over
+       the third and fourth periods (1.09 nA to 2.63 nA over the second),
+       the highest driven terminal 1.64 V and the highest dummy node
+       1.74 V, all met. The same net DC case read 2.7 nA and 1.35 nA at tt at 0.5 us
        and 0.25 us largest steps, so the step size moves this figure by
        about 1 nA.
    * - The retloop bench finds no operating point at tt. The first deck
