@@ -122,21 +122,43 @@ a bench is named. The bench figures come from the schematic as well.
      - An isolated 0.5/10 um pseudo-resistor stack drops more than 0.7 V
        while it sources 1 fA, so the summing nodes' steady bias depends on
        junction leakage.
-     - The stack's resistance rises steeply at such currents.
+     - The stack's resistance rises steeply at such currents. The leak is
+       the source junction of the reset switch on each summing node, and in
+       the kit's model most of it is the junction along the gate edge, which
+       scales with the switch width and has a low activation energy. The
+       4/0.5 um switch sinks 0.89 fA at 0 C, 2.6 fA at 27 C and 15.7 fA at
+       70 C (at 1.5 V, 1.65 V and 1.8 V).
      - Open. The steady bench opens the reset once and holds the amplifier for
        1000 s. At ff_hot the summing nodes settle at 1.784 V, 45 mV below the
        outputs. At tt and ss_cold they are still falling at the end, at 1.628
        V and 1.499 V, by 15.8 mV and 8.0 mV in the last 500 s. In a 2000 s run
        at ss_cold, gmin of 1e-12 S instead of 1e-18 S moved no printed digit.
        A deck of amp_feedback alone, with its outputs held and 1 fF on each
-       summing node, reaches 0.98 V at tt and 1.06 V at ss_cold within 100 s.
-       The leak is the reset switch, because with a 2/2 um stack and no
-       switches ss_cold sits 2 mV below the outputs. With the switches,
-       ss_cold reaches 1.18 V with a 2/2 um stack, 1.24 V with one 2/2 um
-       pair, 1.33 V with a 2/1 um stack, 1.47 V with one 4/1 um pair and 1.44
-       V with a 2/2 um stack and 1/0.5 um switches. The circuit is not
-       changed, because none of these has been checked for R Cf, droop at full
-       swing and noise.
+       summing node, settles at 0.98 V at tt and 1.05 V at ss_cold. With a
+       2/2 um stack and no switches ss_cold sits 2 mV below the outputs.
+       With the switches, ss_cold reaches 1.18 V with a 2/2 um stack, 1.24 V
+       with one 2/2 um pair, 1.33 V with a 2/1 um stack, 1.47 V with one
+       4/1 um pair and 1.44 V with a 2/2 um stack and 1/0.5 um switches.
+       None of these has been checked for R Cf, droop at full swing and
+       noise.
+
+       With the stack kept, 0.3/0.5 um switches sink 0.093 fA, 0.38 fA and
+       2.9 fA at the same points. The steady bench then reads 1.654 V and
+       5.65 mV at tt, 1.509 V and 3.57 mV at ss_cold, and 1.822 V and 0.06
+       mV at ff_hot, so the drift row still fails. A stack of 0.5/5 um or
+       0.5/2.5 um devices with these switches read 4.83 mV and 3.47 mV at
+       tt. A matched p+ junction cannot cancel the leak, because every p+
+       junction of the kit rises far faster with temperature. An off
+       0.3/0.5 um PMOS with gate and well at vdd sources 0.053 fA, 0.43 fA
+       and 26.9 fA, and the kit's dpantenna diode about 3.5 fA per 100 um2
+       at 70 C and less than 0.015 fA at 27 C. With that PMOS across each
+       summing node and the small switches, ff_hot ran up to 2.056 V. With
+       the PMOS placed between output and summing node instead, so that only
+       one gate edge faces the summing node, ff_hot settles at 1.928 V,
+       but the ss_hot_high crossing reaches 1.936 V and still rises by 34.7
+       mV in the last 500 s, and the drift reads 4.70 mV at tt and 3.40 mV
+       at ss_cold. The circuit is not changed. Below about 4 mV the drift
+       row also reads the bench's own roundoff (see section 2).
    * - amp_core
      - Magic's cap_cmim generator clamped the unit at 30 um.
      - A limit of the kit's Magic generator.
@@ -458,6 +480,19 @@ circuits. They are recorded because each one shaped the benches.
      - The ground of the steady bench sits vdd/2 below node 0, so the
        summing nodes sit near 0 V. A run of 1000 s then takes under a
        minute at every corner.
+   * - With ideal reset switches (20 kohm on, 1e22 ohm off) the steady
+       bench at tt still read a drift of 3.7 mV, and the outputs parted by
+       16.6 mV.
+     - The roundoff of the cap_cmim units that remains with the summing
+       nodes near 0 V. The same deck with plain 6.0 pF capacitors in place
+       of the 63.2 um units of amp_core read 0.06 mV, and the outputs stayed
+       within 0.02 mV of each other. With the plain capacitors the drift
+       read 21.7 mV, 8.2 mV and 2.2 mV at tt, ss_cold and ff_hot with the
+       4/0.5 um reset switches, and 3.1 mV, 1.0 mV and 0.25 mV with 0.3/0.5
+       um switches, against 15.8 mV, 8.0 mV, 1.5 mV and 5.65 mV, 3.57 mV,
+       0.06 mV in the bench.
+     - Open. The drift row cannot tell a fix from this error below about 4
+       mV at tt.
    * - A steady run with a 10 s largest step stopped at its first time point
        ("Transient op failed, timestep too small"), with stop times of
        1000 s and 1e5 s. A 2000 s run at tt took more than 4.5 min, where
