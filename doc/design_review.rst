@@ -249,10 +249,23 @@ the run that covers it.
        two side by side at every corner.
      - chan, edc, netdc, offset and model at every corner they run
    * - L2
-     - L2_CASE
+     - The summing nodes' steady bias in continuous use had never been
+       simulated. The steady bench, with the reset opened once and run for
+       1000 s, finds them still falling at tt and ss_cold (1.628 V and
+       1.499 V, by 15.8 mV and 8.0 mV in the last 500 s), and a deck of
+       amp_feedback alone settles at 0.98 V and 1.05 V, outside the input
+       range of 1.4 V to 1.95 V. The leak is the gate-edge junction of each
+       reset switch on its summing node.
      - serious
-     - L2_FIX
-     - L2_COVER
+     - Open. The steady bench holds the summing nodes to the input range
+       with the input pair saturated, with gmin at 1e-18 S. Smaller reset
+       switches, shorter pseudo-resistor stacks and a p+ junction to cancel
+       the leak were tried (design notes, section 1), and none holds the
+       drift row, because no p+ junction of the kit tracks the switch's
+       leakage over temperature. summing_node_drift stands in
+       signoff/pending with its best figure.
+     - summing_node_low, summing_node_high, input_pair_saturation and
+       summing_node_drift (steady, every corner)
    * - L3
      - The stability bench drove the amplifier's sense inputs from ideal
        1.0 V sources through the inner double layers alone. In the channel
