@@ -142,12 +142,25 @@ a bench is named. The bench figures come from the schematic as well.
        None of these has been checked for R Cf, droop at full swing and
        noise.
 
+       The ss_hot_high crossing is worse than any locked corner. There the
+       steady bench reads 1.692 V, falling by 43.1 mV in the last 500 s, and
+       the deck of amp_feedback alone settles at 1.337 V.
+
        With the stack kept, 0.3/0.5 um switches sink 0.093 fA, 0.38 fA and
-       2.9 fA at the same points. The steady bench then reads 1.654 V and
-       5.65 mV at tt, 1.509 V and 3.57 mV at ss_cold, and 1.822 V and 0.06
-       mV at ff_hot, so the drift row still fails. A stack of 0.5/5 um or
-       0.5/2.5 um devices with these switches read 4.83 mV and 3.47 mV at
-       tt. A matched p+ junction cannot cancel the leak, because every p+
+       2.9 fA at the same points. The deck of amp_feedback alone then
+       settles at 1.617 V at tt, 1.439 V at ss_cold and 1.769 V at
+       ss_hot_high. The steady bench reads 1.654 V and 5.65 mV at tt, 1.509
+       V and 3.57 mV at ss_cold, 1.822 V and 0.06 mV at ff_hot, 1.804 V and
+       11.9 mV at ss_hot_high, and 1.511 V and 2.68 mV at ss_cold_passives,
+       so the drift row still fails. At tt the startup, stab, noise,
+       retloop, chan and nominal offset benches met every row with these
+       switches (noise 19.35 nV/rtHz, amplifier and CMFB phase margins 81.1
+       deg and 86.1 deg against 85.1 deg and 79.3 deg, full scale 1.72532 V,
+       linearity 0.00144 %). A stack of 0.5/5 um, 0.5/2.5 um or 0.5/1 um
+       devices with these switches read 4.83 mV, 3.47 mV and 0.95 mV at tt,
+       and the 0.5/1 um stack 2.97 mV at ss_cold.
+
+       A matched p+ junction cannot cancel the leak, because every p+
        junction of the kit rises far faster with temperature. An off
        0.3/0.5 um PMOS with gate and well at vdd sources 0.053 fA, 0.43 fA
        and 26.9 fA, and the kit's dpantenna diode about 3.5 fA per 100 um2
