@@ -254,7 +254,8 @@ the run that covers it.
        1000 s, finds them still falling at tt and ss_cold (1.628 V and
        1.499 V, by 15.8 mV and 8.0 mV in the last 500 s), and a deck of
        amp_feedback alone settles at 0.98 V and 1.05 V, outside the input
-       range of 1.4 V to 1.95 V. The leak is the gate-edge junction of each
+       range of 1.4 V to 1.95 V. At the ss_hot_high crossing they fall by
+       43.1 mV towards 1.337 V. The leak is the gate-edge junction of each
        reset switch on its summing node.
      - serious
      - Open. The steady bench holds the summing nodes to the input range
@@ -262,8 +263,10 @@ the run that covers it.
        switches, shorter pseudo-resistor stacks and a p+ junction to cancel
        the leak were tried (design notes, section 1), and none holds the
        drift row, because no p+ junction of the kit tracks the switch's
-       leakage over temperature. summing_node_drift stands in
-       signoff/pending with its best figure.
+       leakage over temperature. 0.3/0.5 um switches put every end point
+       inside the range and met every other bench at tt, but not the drift
+       row, whose own roundoff floor is about 4 mV at tt.
+       summing_node_drift stands in signoff/pending with its best figure.
      - summing_node_low, summing_node_high, input_pair_saturation and
        summing_node_drift (steady, every corner)
    * - L3
