@@ -90,8 +90,7 @@ proc runs::check_log {path tag} {
     }
 }
 
-proc runs::run_case {folder deck tag} {
-    file mkdir $folder
+proc runs::ngspice {folder deck} {
     set handle [open [file join $folder run.sp] w]
     puts -nonewline $handle $deck
     close $handle
@@ -99,7 +98,56 @@ proc runs::run_case {folder deck tag} {
     cd $folder
     set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
     cd $old
-    check_log [file join $folder run.log] $tag
+    return [list $status $message]
+}
+
+# The deck again with the time step and the largest step of its transient
+# halved
+proc runs::finer_deck {deck} {
+    set pattern {(?n)^(tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)}
+    if {![regexp $pattern $deck -> head step middle largest]} {
+        error "no transient with a largest step in the deck"
+    }
+    set step [format %.6g [expr {[spice_number $step] / 2.0}]]
+    set largest [format %.6g [expr {[spice_number $largest] / 2.0}]]
+    return [regsub $pattern $deck "\\1$step\\3$largest"]
+}
+
+proc runs::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "not a number: $text"
+    }
+    set suffix [string tolower $suffix]
+    foreach {name scale} $scales {
+        if {$suffix ne "" && [string match $name* $suffix]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    if {$suffix ne "" && $suffix ne "s"} {
+        error "not a number: $text"
+    }
+    return [expr {double($mantissa)}]
+}
+
+proc runs::stopped {path} {
+    return [regexp -nocase {timestep too small} [read_text $path]]
+}
+
+# A case that stops with a time step too small runs once more with half the
+# step. Such stops come at latch turns near phase edges and move with the
+# step history, and the finer step only adds accuracy. The stopped run is
+# kept beside the case as stopped.sp and stopped.log.
+proc runs::run_case {folder deck tag} {
+    file mkdir $folder
+    lassign [ngspice $folder $deck] status message
+    set log [file join $folder run.log]
+    if {[file readable $log] && [stopped $log]} {
+        file rename -force $log [file join $folder stopped.log]
+        file rename -force [file join $folder run.sp] [file join $folder stopped.sp]
+        lassign [ngspice $folder [finer_deck $deck]] status message
+    }
+    check_log $log $tag
     if {$status} {
         error "case $tag: ngspice: $message"
     }

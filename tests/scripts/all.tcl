@@ -553,6 +553,26 @@ test runs-drivers-missing {a driver file that is not there stops the run} -body 
     set runs::drivers drivers.spice
 } -returnCodes error -match glob -result {couldn't open *nodrivers.spice*}
 
+test runs-finer {a stopped case runs again with both steps of its transient halved} -body {
+    runs::finer_deck "title\n.control\ntran 0.25u 4.21m 0 0.25u uic\nmeas tran x avg y\n.endc\n"
+} -result "title\n.control\ntran 1.25e-07 4.21m 0 1.25e-07 uic\nmeas tran x avg y\n.endc\n"
+
+test runs-finer-unequal {step and largest step are halved each on its own} -body {
+    list [runs::finer_deck "tran 10n 1m 0 0.5u uic"] [runs::finer_deck "tran 0.5u 1m 0 10n uic"]
+} -result {{tran 5e-09 1m 0 2.5e-07 uic} {tran 2.5e-07 1m 0 5e-09 uic}}
+
+test runs-finer-no-tran {a deck without a bounded transient fails} -body {
+    runs::finer_deck "title\nop\n"
+} -returnCodes error -result {no transient with a largest step in the deck}
+
+test runs-number {SPICE suffixes, meg before milli} -body {
+    list [runs::spice_number 2meg] [runs::spice_number 3m] [runs::spice_number 0.25u] [runs::spice_number 7]
+} -result {2000000.0 0.003 2.5e-7 7.0}
+
+test runs-number-garbled {a garbled number fails} -body {
+    runs::spice_number 0.2x5u
+} -returnCodes error -result {not a number: 0.2x5u}
+
 test runs-unknown {a bench without cases is refused} -body {
     runs::main chan
 } -returnCodes error -result {no cases for bench chan}

@@ -24,72 +24,59 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 ## 1. Results
 
 The following table gives the figures of the last clean-clone CI run
-(`.ci/run`, 2813 s on 8 cores, SIGNOFF PASS for the channel and SIGNOFF
-PASS for the drawn core). The transistor figures simulate the amplifier
-core from its extracted layout (capacitance only, fingers merged), and bias,
-exc, demod and buf from their schematics with junction areas and estimated
-wire loads. noise_extracted comes from the amp_core configuration. The model
-rows come from the real-number model, fitted from block runs at the same
-corner, the sequencer rows from its RTL in Icarus, and the flow rows from
-its routed layout. Mismatch rows give the range over their samples. The
-datasheet (`doc/datasheet.rst`, section 5) gives the same run with every
-row's source.
+(`.ci/run`, @CI_TIME@ on 8 cores, @CHANNEL_VERDICT@ for the channel and
+@CORE_VERDICT@ for the drawn core). Every transistor row of the channel
+takes the mean over the third and fourth excitation periods after reset
+(2.209 ms to 4.209 ms), as the specification defines it. The transistor
+figures simulate the amplifier core from its extracted layout (capacitance
+only, fingers merged), and bias, exc, demod and buf from their schematics
+with junction areas and estimated wire loads. noise_extracted comes from
+the amp_core configuration. The model rows come from the real-number model,
+fitted from block runs at the same corner, the sequencer rows from its RTL
+in Icarus, and the flow rows from its routed layout. Mismatch rows give the
+range over their samples, or mean -+ 3 sigma for offset. The datasheet
+(`doc/datasheet.rst`, section 5) gives the same run with every row's
+source.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| full_scale | chan.fs_v | 1.53 to 1.87 V | 1.725 |  |  | transistors, core extracted |
-| transimpedance | chan.tz_norm | 0.85 to 1.15 | 1.013 | 1.124 | 0.9175 | transistors, core extracted |
-| supply_current | chan.idd_ua | at most 120 uA | 100.4 |  |  | transistors, core extracted |
-| linearity | chan.lin_pct | at most 0.1 % FS | 0.001425 | 0.002178 | 0.001368 | transistors, core extracted |
-| electrode_dc | edc.shift_pct | at most 0.05 % FS | 0.003651 | 0.003133 | 0.003902 | transistors, core extracted |
-| net_dc_current | netdc.idc_na | at most 10 nA, 10 samples | 1.143 to 3.261 | 1.792 to 3.427 | 2.058 to 2.807 | transistors, core extracted |
-| net_dc_current_stretch | netdc.idc_na | at most 2 nA, 10 samples, stretch | 1.143 to 3.261 | 1.792 to 3.427 | 2.058 to 2.807 | transistors, core extracted |
-| offset | offset.vos_mv | -1.2 to 1.2 mV, 3 sigma of 30 samples | -0.761 to 0.8764 |  |  | transistors, core extracted |
-| noise | noise.vn_nv | at most 25 nV/rtHz | 19.35 | 17.62 | 22.35 | transistors, core extracted |
-| noise_stretch | noise.vn_nv | at most 15 nV/rtHz, stretch | 19.35 | 17.62 | 22.35 | transistors, core extracted |
-| amplifier_phase_margin | stab.amp_pm_deg | at least 45 deg | 84.11 | 83.8 | 84.28 | transistors, core extracted |
-| cmfb_phase_margin | stab.cmfb_pm_deg | at least 45 deg | 79.16 | 80.36 | 78.45 | transistors, core extracted |
-| bias_phase_margin | stab.vtoi_pm_deg | at least 45 deg | 75.49 | 76.72 | 74.17 | transistors, core extracted |
-| buffer_phase_margin | stab.buf_pm_deg | at least 45 deg | 63.34 | 65.64 | 59.27 | transistors, core extracted |
-| startup | startup.settle_us | at most 200 us | 0 | 0 | 0 | transistors, core extracted |
-| model_nonlinearity | model.inl_pct | at most 0.05 % FS | 0.003687 | 0.005228 | 0.002598 | model |
-| model_agreement | model.agree_pct | at most 0.2 % FS | 0.002944 | 0.002502 | 0.002777 | model |
-| sequencer_bench | seq.failures | at most 0 | 0 |  |  | RTL |
-| sequencer_reset | seq.unknowns | at most 0 | 0 |  |  | RTL |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 6248 |  |  | routed layout |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1556 |  |  | routed layout |
-| flow_violations | flow.route_violations | at most 0 | 0 |  |  | routed layout |
-| exc_source_node | chan.src_max_v | at most 2.0 V | 1.551 | 1.549 | 1.551 | transistors, core extracted |
-| startup_amplifier | startup.amp_dc_mv | at most 100 mV | 1.887 | 0.03078 | 18.89 | transistors, core extracted |
-| driven_terminal | chan.drv_max_v | at most 1.9 V | 1.407 | 1.44 | 1.381 | transistors, core extracted |
-| dummy_node | chan.dum_max_v | at most 1.85 V | 1.547 | 1.543 | 1.548 | transistors, core extracted |
-| driven_terminal_edc | edc.drv_max_v | at most 1.9 V | 1.602 | 1.636 | 1.575 | transistors, core extracted |
-| dummy_node_edc | edc.dum_max_v | at most 1.85 V | 1.739 | 1.732 | 1.74 | transistors, core extracted |
-| driven_terminal_netdc | netdc.drv_max_v | at most 1.9 V | 1.602 | 1.636 | 1.575 | transistors, core extracted |
-| dummy_node_netdc | netdc.dum_max_v | at most 1.85 V | 1.738 | 1.732 | 1.74 | transistors, core extracted |
-| return_loop_417_track | retloop.ret_pm_417_track_deg | at least 45 deg | 96.78 | 97.07 | 96.63 | transistors, core extracted |
-| return_loop_417_rest | retloop.ret_pm_417_rest_deg | at least 45 deg | 126.1 | 123.9 | 130.4 | transistors, core extracted |
-| return_loop_21k_track | retloop.ret_pm_21k_track_deg | at least 45 deg | 94.04 | 94.13 | 94.15 | transistors, core extracted |
-| return_loop_21k_rest | retloop.ret_pm_21k_rest_deg | at least 45 deg | 124.2 | 122.1 | 128.5 | transistors, core extracted |
-| noise_extracted | noise.vn_nv | at most 25 nV/rtHz | 19.27 | 17.55 | 22.27 | extracted core |
+@RESULTS_TABLE@
+
+@UNMET_TEXT@
 
 The stretch rows are printed and gate nothing: net DC current reads up to
-3.43 nA against 2 nA, and noise up to 22.35 nV/rtHz against
+@NETDC_MAX@ nA against 2 nA, and noise up to @NOISE_MAX@ nV/rtHz against
 15 nV/rtHz. The net DC figures carry about +-2 nA of numerical error,
 because at 417 ohm they move by up to 1.7 nA when the largest time step is
-halved (one-off runs of the netdc decks at tt made for this check,
-transistors with the extracted core; design notes, section 2), so the 10 nA
-row is met with margin and the 2 nA stretch row is inside that error. The
-noise figures are `.noise` estimates of the amplifier in its tracking
-phase, loaded by the demodulator and buffer, because ngspice has no
-periodic noise analysis.
+halved (one-off runs of the netdc decks at tt, transistors with the
+extracted core; design notes, section 2), so the 10 nA row is met with
+margin and the 2 nA stretch row is inside that error. The noise figures are
+`.noise` estimates of the amplifier in its tracking phase, loaded by the
+demodulator and buffer, because ngspice has no periodic noise analysis.
 
-The four planted faults of `[[fault]]` were each caught in the same run: the
+chan also prints the dummy overlap at each of the four bridge edges of the
+third period at 21.3 kohm, the time for which the dummy switch and a high
+side are both closed: @OVERLAP_TEXT@ The net DC budget counts it as
+4 dVdc t_ov f / Rd, @OVERLAP_BUDGET@ at 200 mV into 40 kohm.
+
+The five planted faults of `[[fault]]` were each caught in the same run: the
 bias start-up gate (startup), a straight demodulator pair that ignores
-blanking (model_agreement; full scale fell to 1.653 V at tt, still inside
-the full_scale row), a
-sequencer that stops at once when en falls (sequencer_bench), and one Cs
-unit of the drawn array on the wrong summing node (LVS of the core).
+blanking (model_agreement), a CMFB averaging resistor drawn from outp in
+place of outn, which bends the amplifier block run that the model is fitted
+from (model_nonlinearity), a sequencer that stops at once when en falls
+(sequencer_bench), and one Cs unit of the drawn array on the wrong summing
+node (LVS of the core).
+
+### 1.1 Both measurement windows
+
+The channel benches also print every figure over the second period, the
+window of the earlier benches, under the suffix `_p2`. The following table
+sets the two side by side for every channel row at every corner, as
+periods 3 and 4 / period 2, from the same CI run (`scripts/window_table.tcl`,
+which CI prints; transistors, core extracted). Mismatch rows take the same
+statistic over their samples as the row does.
+
+@WINDOW_TABLE@
+
+@WINDOW_TEXT@
 
 ## 2. Datasheet
 
@@ -154,13 +141,15 @@ under the command that made it, failures too.
 | `make crossings` | `doc/runs/crossings.txt` | each block's shortest bench, chan and noise at the four crossings of the ranges |
 | `make edc-mismatch` | `doc/runs/edc_mismatch.txt` | edc at tt with ten mismatch samples |
 | `make edges` | `doc/runs/edges.txt` | the four netdc cases with 10 ns phase edges at every corner |
+| none (one-off runs) | `doc/runs/cost.txt` | each channel bench's CPU per run at every corner, and looser step controls against the present ones |
 
 The model records fit the model at each corner from the same block decks as
 the model bench (`sweeps/model.toml`) and leave out its transistor run.
 Their 11-point nonlinearity is at most 0.0052 % FS (ss_cold), which is also
 the largest residual after a two-point calibration on the end points. The
-largest tone of the output spectrum is the 1 kHz ripple of the hold filter,
-at -63.2 dBFS.
+largest tone of the output spectrum, at 1 kHz and -63.2 dBFS, is the
+amplifier's own offset, which the demodulator chops into a square wave and
+which averages out over whole periods (datasheet, section 8).
 
 Every crossing run in the present record ran to the end and met every row
 that holds at every corner. Noise reads at most 22.3 nV/rtHz with the
@@ -171,48 +160,46 @@ signoff sim exits with 1 when full scale (1.907 V there) is outside 1.53 V
 to 1.87 V, a row that the specification holds at tt alone; full scale
 follows the rppd of the excitation mirror by design.
 `make edc-mismatch` gave shifts of 0.0034 % FS to 0.0037 % FS over the ten
-samples, against 0.05 % FS.
+samples, against 0.05 % FS. Both records were made before the channel
+benches took the third and fourth periods, so their chan and edc figures
+are over the second period, and they were not made again. The blocks
+have not changed since, and over the second period the channel figures of
+the CI run differ from those of periods 3 and 4 by the amounts of
+section 1.1.
 
 The sign-off benches drive the phases from the cosimulated sequencer
 through 100 ns bridges, because at 10 ns bridge edges ngspice's solution
 turns to NaN at the first step of an edge, while the same channel runs with
 10 ns edges from analog sources (`benches/phases.spice`, which `make test`
 holds to the sequencer's RTL at every tick of two periods and in reset).
-With those edges net DC reads 1.09 nA to 2.63 nA, the highest driven
-terminal 1.64 V and the highest dummy node 1.74 V, all met.
+With those edges net DC reads 0.63 nA to 1.41 nA over the third and fourth
+periods (1.09 nA to 2.63 nA over the second), the highest driven terminal
+1.64 V and the highest dummy node 1.74 V, all met.
 
 ## 5. Run times and open items
 
-The last clean-clone CI run took 2813 s (47 min) on 8 cores with channel
-decks of 2.21 ms. The channel's benches took 2141 s and its planted faults
-658 s, because signoff reruns a fault's row at every corner. The drawn
-core's configuration runs beside the channel's and finished in 7 min.
+The last clean-clone CI run took @CI_TIME@ on 8 cores, against the 90 min
+that CI must end within and the 30 min aim of the architecture's time
+budget. The following table gives the core-minutes of each bench of the
+channel's sign-off in that run (`scripts/bench_minutes.tcl`, which CI
+prints: the time from each ngspice deck to its log, one core a run). It
+leaves out the reruns of the planted faults, the drawn core's
+configuration, which runs beside the channel's, and the build and tests.
 
-With the 4.21 ms decks each channel bench was timed alone with
-`signoff sim ... --samples 0` (doc/runs/cost.txt), and the following table
-gives the core-minutes that CI's runs add up to.
+@MINUTES_TABLE@
 
-| Bench | Runs in CI | CPU a run | Core-minutes |
-|---|---|---|---|
-| chan | 3 | 454 s to 482 s | 23 |
-| edc | 3 x 10 cases | 120 s to 128 s a case | 62 |
-| netdc | 3 x 11 x 4 cases | 144 s to 146 s a case | 318 |
-| offset | 31 | 118 s | 61 |
-| model, and its blanking fault | 3 + 3 | 639 s to 770 s | 71 |
-| startup, and its fault | 3 + 3 | 79 s | 8 |
-| stab, noise, retloop | 3 each | 107 s, 151 s, 124 s | 19 |
-| total | | | 563 |
+@MINUTES_TEXT@
 
-That is 70 min on 8 cores when every core is busy, inside CI's 90 min and
-over the 30 min aim. seq, flow, the sequencer fault and the build were not
-timed. About two thirds of a channel's time points fall at the phase edges,
-where exc's level shifters and gate drivers turn with 100 ps edges and
-ngspice, with XSPICE devices in the deck, holds trtol at 1. chgtol 1e-13
-and an XSPICE trtol of 2 or 3 took 2 % to 36 % off a run, but each stopped
-an edc or netdc run at ss_cold or ff_hot with a time step too small, so
-the decks keep reltol 1e-4 and ngspice's own step control (design notes,
-section 2).
+About two thirds of a channel's time points fall at the phase edges, where
+exc's level shifters and gate drivers turn with 100 ps edges and ngspice,
+with XSPICE devices in the deck, holds trtol at 1. chgtol 1e-13 and an
+XSPICE trtol of 2 or 3 took 2 % to 36 % off a run, but each stopped an edc
+or netdc run at ss_cold or ff_hot with a time step too small, and KLU was
+slower, so the decks keep reltol 1e-4 and ngspice's own step control
+(design notes, section 2, and `doc/runs/cost.txt`, where each bench was
+also timed alone).
 
 `signoff/pending` holds the open items, which CI prints: the 100 ns bridge
-edges of the sign-off benches (`bench_edges`) and the CI time
-(`ci_time`). Every row of both configurations is measured and met.
+edges of the sign-off benches (`bench_edges`), the CI time (`ci_time`) and
+the drift of the summing nodes in continuous use
+(`gleanfront:spec:summing_node_drift`).
