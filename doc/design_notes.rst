@@ -550,6 +550,21 @@ circuits. They are recorded because each one shaped the benches.
        trtol of 1. In the cases that ran, the looser settings moved the
        outputs by at most 2 uV and the dummy node by at most 2.8 mV, and
        took 2 % (xtrtol 2, netdc) to 36 % (chgtol 1e-13, edc) off a run.
+   * - In the first clean-clone CI run with the 4.21 ms decks, netdc at
+       ff_hot, mismatch sample 2, case 417_pos, stopped with a time step too
+       small at 3732.5 us, naming the channel's vdd. Every other channel
+       run of that CI ran to the end.
+     - The stop falls 31 ns into the dem edge at c = 67 of the fourth
+       period, a part of the run that the 2.21 ms decks never reached. It
+       is the same kind of stop as those of the looser step controls below,
+       at a latch turn of a phase edge, and it repeats when the deck is run
+       again.
+     - A case that stops with a time step too small now runs once more
+       with its time step and largest step halved (scripts/channel_runs.tcl),
+       and the stopped run is kept beside it. The same deck ran to the end
+       at 0.2 us and at 0.125 us and read -0.89 nA and -0.47 nA on ea_p.
+       A halved step only adds accuracy, and a case that stops again still
+       fails.
    * - KLU in place of Sparse 1.3 (``.options klu``) made netdc slower:
        its cases at ss_cold and ff_hot took 202 s to 236 s against 127 s to
        163 s. edc cases took 135 s to 151 s against 114 s to 129 s at
