@@ -556,7 +556,7 @@ circuits. They are recorded because each one shaped the benches.
        run of that CI ran to the end.
      - The stop falls 31 ns into the dem edge at c = 67 of the fourth
        period, a part of the run that the 2.21 ms decks never reached. It
-       is the same kind of stop as those of the looser step controls below,
+       is the same kind of stop as those of the looser step controls above,
        at a latch turn of a phase edge, and it repeats when the deck is run
        again.
      - A case that stops with a time step too small now runs once more
