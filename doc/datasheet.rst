@@ -103,7 +103,10 @@ The following table gives every row of the channel's sign-off
 (signoff/gleanfront.toml) and of the drawn core's (signoff/amp_core.toml)
 with its limit and its value at each corner, from the whole sign-off of
 both configurations in the last clean-clone CI run (``.ci/run``, SIGNOFF
-PASS for the channel and SIGNOFF PASS for the core). It is
+PASS for the core, SIGNOFF FAIL for the channel as the README explains).
+net_dc_current at ff_hot takes mismatch sample 2 from a rerun of that
+sample by ``signoff sim``, because its case 417_pos stopped in the CI run,
+and the other 29 samples from the CI run. It is
 written by scripts/datasheet_table.tcl with ``make datasheet``. A blank cell
 means that the row is not judged at that corner, and mismatch rows give the
 range over their samples or the ends of their statistic. The Source column

@@ -108,8 +108,11 @@ a bench is named. The bench figures come from the schematic as well.
    * - exc
      - The dummy overlap was 7 ns, shorter than the 10 ns of the plan.
      - A 0.15 pF delay capacitor gave 3.5 ns on top of the 3 ns latch release.
-     - 0.38 pF in each overlap delay cell. The new overlap has not been
-       measured yet.
+     - 0.38 pF in each overlap delay cell. chan now measures the overlap
+       at each of the four bridge edges: 27 ns at tt and ff_hot and 26 ns
+       at ss_cold, equal at the four edges, with the bench's 100 ns phase
+       edges. That is longer than planned, and its net DC term is 0.54 nA
+       at 200 mV.
    * - amp
      - Noise of 23.9 nV/rtHz at ff_hot on the schematic, against the 22.5
        nV/rtHz that leaves margin for the drawn core.

@@ -24,9 +24,10 @@ analog devices are sg13_hv on a 3.0 V to 3.6 V supply from 0 C to 70 C.
 ## 1. Results
 
 The following table gives the figures of the last clean-clone CI run
-(`.ci/run`, @CI_TIME@ on 8 cores, @CHANNEL_VERDICT@ for the channel and
-@CORE_VERDICT@ for the drawn core). Every transistor row of the channel
-takes the mean over the third and fourth excitation periods after reset
+(`.ci/run`, 5580 s on 8 cores, SIGNOFF PASS for the drawn core). That run
+ended in SIGNOFF FAIL for the channel, for the two reasons given after the
+table, which were mended or checked afterwards. Every transistor row of
+the channel takes the mean over the third and fourth excitation periods after reset
 (2.209 ms to 4.209 ms), as the specification defines it. The transistor
 figures simulate the amplifier core from its extracted layout (capacitance
 only, fingers merged), and bias, exc, demod and buf from their schematics
@@ -38,12 +39,71 @@ range over their samples, or mean -+ 3 sigma for offset. The datasheet
 (`doc/datasheet.rst`, section 5) gives the same run with every row's
 source.
 
-@RESULTS_TABLE@
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| full_scale | chan.fs_v | 1.53 to 1.87 V | 1.725 |  |  | transistors, core extracted |
+| transimpedance | chan.tz_norm | 0.85 to 1.15 | 1.013 | 1.124 | 0.9175 | transistors, core extracted |
+| supply_current | chan.idd_ua | at most 120 uA | 100.4 |  |  | transistors, core extracted |
+| linearity | chan.lin_pct | at most 0.1 % FS | 0.001427 | 0.002141 | 0.001356 | transistors, core extracted |
+| electrode_dc | edc.shift_pct | at most 0.05 % FS | 0.003536 | 0.003708 | 0.003901 | transistors, core extracted |
+| net_dc_current | netdc.idc_na | at most 10 nA, 10 samples | 0.8787 to 1.983 | 1.253 to 2.002 | 1.245 to 1.762 | transistors, core extracted |
+| net_dc_current_stretch | netdc.idc_na | at most 2 nA, 10 samples, stretch | 0.8787 to 1.983 | 1.253 to 2.002 | 1.245 to 1.762 | transistors, core extracted |
+| offset | offset.vos_mv | -1.2 to 1.2 mV, 3 sigma of 30 samples | -0.761 to 0.8764 |  |  | transistors, core extracted |
+| noise | noise.vn_nv | at most 25 nV/rtHz | 19.35 | 17.62 | 22.35 | transistors, core extracted |
+| noise_stretch | noise.vn_nv | at most 15 nV/rtHz, stretch | 19.35 | 17.62 | 22.35 | transistors, core extracted |
+| amplifier_phase_margin | stab.amp_pm_deg | at least 45 deg | 85.14 | 81.49 | 86.29 | transistors, core extracted |
+| cmfb_phase_margin | stab.cmfb_pm_deg | at least 45 deg | 79.26 | 80.48 | 78.53 | transistors, core extracted |
+| bias_phase_margin | stab.vtoi_pm_deg | at least 45 deg | 75.49 | 76.73 | 74.17 | transistors, core extracted |
+| buffer_phase_margin | stab.buf_pm_deg | at least 45 deg | 63.34 | 65.64 | 59.27 | transistors, core extracted |
+| startup | startup.settle_us | at most 200 us | 0 | 0 | 0 | transistors, core extracted |
+| model_nonlinearity | model.inl_pct | at most 0.05 % FS | 0.003687 | 0.005228 | 0.002598 | model |
+| model_agreement | model.agree_pct | at most 0.2 % FS | 0.002894 | 0.002299 | 0.002529 | model |
+| sequencer_bench | seq.failures | at most 0 | 0 |  |  | RTL |
+| sequencer_reset | seq.unknowns | at most 0 | 0 |  |  | RTL |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 6248 |  |  | routed layout |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1556 |  |  | routed layout |
+| flow_violations | flow.route_violations | at most 0 | 0 |  |  | routed layout |
+| exc_source_node | chan.src_max_v | at most 2.0 V | 1.551 | 1.549 | 1.551 | transistors, core extracted |
+| startup_amplifier | startup.amp_dc_mv | at most 100 mV | 1.887 | 0.03078 | 18.89 | transistors, core extracted |
+| driven_terminal | chan.drv_max_v | at most 1.9 V | 1.407 | 1.44 | 1.381 | transistors, core extracted |
+| dummy_node | chan.dum_max_v | at most 1.85 V | 1.547 | 1.543 | 1.548 | transistors, core extracted |
+| driven_terminal_edc | edc.drv_max_v | at most 1.9 V | 1.602 | 1.636 | 1.575 | transistors, core extracted |
+| dummy_node_edc | edc.dum_max_v | at most 1.85 V | 1.739 | 1.732 | 1.74 | transistors, core extracted |
+| driven_terminal_netdc | netdc.drv_max_v | at most 1.9 V | 1.602 | 1.636 | 1.575 | transistors, core extracted |
+| dummy_node_netdc | netdc.dum_max_v | at most 1.85 V | 1.738 | 1.732 | 1.74 | transistors, core extracted |
+| return_loop_417_track | retloop.ret_pm_417_track_deg | at least 45 deg | 96.78 | 97.07 | 96.63 | transistors, core extracted |
+| return_loop_417_rest | retloop.ret_pm_417_rest_deg | at least 45 deg | 126.1 | 123.9 | 130.4 | transistors, core extracted |
+| return_loop_21k_track | retloop.ret_pm_21k_track_deg | at least 45 deg | 94.04 | 94.13 | 94.15 | transistors, core extracted |
+| return_loop_21k_rest | retloop.ret_pm_21k_rest_deg | at least 45 deg | 124.2 | 122.1 | 128.5 | transistors, core extracted |
+| summing_node_low | steady.sum_low_v | at least 1.4 V | 1.628 | 1.499 | 1.784 | transistors, core extracted |
+| summing_node_high | steady.sum_high_v | at most 1.95 V | 1.628 | 1.499 | 1.784 | transistors, core extracted |
+| input_pair_saturation | steady.pair_gd_v | at least 0 V | 1.297 | 1.159 | 1.454 | transistors, core extracted |
+| summing_node_drift | steady.drift_mv | at most 2 mV | 15.8 | 8.004 | 1.524 | transistors, core extracted |
+| noise_extracted | noise.vn_nv | at most 25 nV/rtHz | 19.27 | 17.55 | 22.27 | extracted core |
 
-@UNMET_TEXT@
+One row is not met. summing_node_drift reads 15.8 mV at tt and 8.0 mV at
+ss_cold against at most 2 mV: in continuous use the summing nodes keep
+falling after 1000 s, through the junction leakage of the reset switches,
+towards about 1.0 V, below the amplifier's input range (design review, L2).
+It stands in `signoff/pending` with its attempts and best figure.
+
+The CI run failed the channel for two reasons. First, netdc's case 417_pos
+of mismatch sample 2 at ff_hot stopped with a time step too small at
+3732.5 us, in the fourth period that the shorter decks never reached. A
+case that stops so now runs once more with half the time step
+(`scripts/channel_runs.tcl`), and `signoff sim signoff/gleanfront.toml
+netdc --corner ff_hot --samples 2` then gave 1.550 nA for that sample and
+1.346 nA for sample 1, as in the CI run. The net_dc_current row above takes
+that sample from this run and the other 29 from the CI run. Second, three
+runs of the planted faults' model bench (the blanking fault at tt and
+ss_cold, the CMFB fault at ss_cold) were ended by a signal from outside the
+run, so signoff could not judge those two faults. Where they ran, each was
+caught: the CMFB fault read a model nonlinearity of 1.99 % FS at tt and
+0.36 % FS at ff_hot, and the blanking fault an agreement of 4.51 % FS at
+ff_hot.@FAULT_RECHECK@
 
 The stretch rows are printed and gate nothing: net DC current reads up to
-@NETDC_MAX@ nA against 2 nA, and noise up to @NOISE_MAX@ nV/rtHz against
+2.00 nA against 2 nA, and noise up to 22.35 nV/rtHz against
 15 nV/rtHz. The net DC figures carry about +-2 nA of numerical error,
 because at 417 ohm they move by up to 1.7 nA when the largest time step is
 halved (one-off runs of the netdc decks at tt, transistors with the
@@ -54,16 +114,21 @@ demodulator and buffer, because ngspice has no periodic noise analysis.
 
 chan also prints the dummy overlap at each of the four bridge edges of the
 third period at 21.3 kohm, the time for which the dummy switch and a high
-side are both closed: @OVERLAP_TEXT@ The net DC budget counts it as
-4 dVdc t_ov f / Rd, @OVERLAP_BUDGET@ at 200 mV into 40 kohm.
+side are both closed. It read 27 ns at every edge at tt and ff_hot and
+26 ns at ss_cold, equal at the four edges, and every value came out a
+whole number of nanoseconds, so its resolution is taken as 1 ns. That is
+longer than the 10 ns of the architecture, measured with the bench's
+100 ns phase edges. The net DC budget counts the overlap as
+4 dVdc t_ov f / Rd, 0.54 nA at 27 ns and 200 mV into 40 kohm.
 
-The five planted faults of `[[fault]]` were each caught in the same run: the
-bias start-up gate (startup), a straight demodulator pair that ignores
-blanking (model_agreement), a CMFB averaging resistor drawn from outp in
-place of outn, which bends the amplifier block run that the model is fitted
-from (model_nonlinearity), a sequencer that stops at once when en falls
+The project plants five faults with `[[fault]]`: the bias start-up gate
+(startup), a straight demodulator pair that ignores blanking
+(model_agreement), a CMFB averaging resistor drawn from outp in place of
+outn, which bends the amplifier block run that the model is fitted from
+(model_nonlinearity), a sequencer that stops at once when en falls
 (sequencer_bench), and one Cs unit of the drawn array on the wrong summing
-node (LVS of the core).
+node (LVS of the core). The CI run judged the first, fourth and fifth
+caught, and the other two as told above.
 
 ### 1.1 Both measurement windows
 
@@ -74,9 +139,33 @@ periods 3 and 4 / period 2, from the same CI run (`scripts/window_table.tcl`,
 which CI prints; transistors, core extracted). Mismatch rows take the same
 statistic over their samples as the row does.
 
-@WINDOW_TABLE@
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full_scale | 1.725 / 1.725 | 1.915 / 1.915 | 1.564 / 1.563 |
+| transimpedance | 1.013 / 1.013 | 1.124 / 1.124 | 0.9175 / 0.9175 |
+| supply_current | 100.4 / 100.4 | 110.8 / 110.8 | 91.59 / 91.59 |
+| linearity | 0.001427 / 0.001425 | 0.002141 / 0.002178 | 0.001356 / 0.001368 |
+| exc_source_node | 1.551 / 1.551 | 1.549 / 1.549 | 1.551 / 1.551 |
+| driven_terminal | 1.407 / 1.407 | 1.44 / 1.44 | 1.381 / 1.381 |
+| dummy_node | 1.547 / 1.547 | 1.543 / 1.543 | 1.548 / 1.548 |
+| electrode_dc | 0.003536 / 0.003651 | 0.003708 / 0.003133 | 0.003901 / 0.003902 |
+| driven_terminal_edc | 1.602 / 1.602 | 1.636 / 1.636 | 1.575 / 1.575 |
+| dummy_node_edc | 1.739 / 1.739 | 1.732 / 1.732 | 1.74 / 1.74 |
+| net_dc_current | 0.8787 to 1.983 / 1.143 to 3.261 | 1.253 to 2.002 / 1.792 to 3.427 | 1.245 to 1.762 / 2.058 to 2.807 |
+| driven_terminal_netdc | 1.602 / 1.602 | 1.636 / 1.636 | 1.575 / 1.575 |
+| dummy_node_netdc | 1.738 / 1.738 | 1.732 / 1.732 | 1.74 / 1.74 |
+| offset | -0.761 to 0.8764 / -0.761 to 0.8764 |  |  |
+| model_agreement | 0.002894 / 0.002944 | 0.002299 / 0.002502 | 0.002529 / 0.002777 |
 
-@WINDOW_TEXT@
+The two windows agree within 0.1 % of full scale or better in every row
+but net DC, because the amplifier, the demodulator and the hold filter
+have settled before the second period. The top of each net DC range falls
+by 1.0 nA to 1.4 nA over periods 3 and 4, though single samples move
+either way (tt sample 5 reads 1.72 nA against 1.14 nA over the second
+period), inside the figure's numerical error of about +-2 nA. Over the
+specification's window the 2 nA stretch row is missed only by one ss_cold
+sample (2.002 nA). Electrode DC moves between 0.0031 % and 0.0037 %
+FS at ss_cold, well inside 0.05 %.
 
 ## 2. Datasheet
 
@@ -178,7 +267,7 @@ periods (1.09 nA to 2.63 nA over the second), the highest driven terminal
 
 ## 5. Run times and open items
 
-The last clean-clone CI run took @CI_TIME@ on 8 cores, against the 90 min
+The last clean-clone CI run took 5580 s (93 min) on 8 cores, against the 90 min
 that CI must end within and the 30 min aim of the architecture's time
 budget. The following table gives the core-minutes of each bench of the
 channel's sign-off in that run (`scripts/bench_minutes.tcl`, which CI
@@ -186,9 +275,26 @@ prints: the time from each ngspice deck to its log, one core a run). It
 leaves out the reruns of the planted faults, the drawn core's
 configuration, which runs beside the channel's, and the build and tests.
 
-@MINUTES_TABLE@
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| netdc | 129 | 331.8 |
+| edc | 30 | 76.8 |
+| offset | 30 | 57.0 |
+| chan | 3 | 35.1 |
+| model | 12 | 30.9 |
+| stab | 3 | 9.3 |
+| retloop | 3 | 7.2 |
+| noise | 3 | 7.2 |
+| startup | 3 | 3.3 |
+| steady | 3 | 0.8 |
+| total | | 559.4 |
 
-@MINUTES_TEXT@
+The channel's benches took 4317 s and its planted faults 1246 s, because
+signoff reruns a fault's row at every corner and the two faults aimed at
+the model bench rerun it, chan deck included, in two waves of about
+11 min. The run is 3 min over CI's 90 min and far over the 30 min aim,
+and the item stands in `signoff/pending` as ci_time. The rerun of a
+stopped netdc case adds about 3 min of one core.
 
 About two thirds of a channel's time points fall at the phase edges, where
 exc's level shifters and gate drivers turn with 100 ps edges and ngspice,
