@@ -301,9 +301,10 @@ the run that covers it.
      - minor
      - A second circuit fault, one CMFB averaging resistor drawn from outp
        in place of outn (tests/faults/cmfb_single_output.patch), bends the
-       amplifier block run that the model is fitted from. In a patched copy
-       the model's nonlinearity read 1.99, 2.33 and 0.36 % FS at tt, ss_cold
-       and ff_hot against at most 0.05. The blanking fault stays.
+       amplifier block run that the model is fitted from. With the
+       4.21 ms chan deck the model's nonlinearity read 1.99, 2.33 and
+       0.36 % FS at tt, ss_cold and ff_hot against at most 0.05. The
+       blanking fault stays.
      - model_nonlinearity (model, every corner), as a planted fault of
        signoff/gleanfront.toml
    * - L6

@@ -100,7 +100,11 @@ ss_cold, the CMFB fault at ss_cold) were ended by a signal from outside the
 run, so signoff could not judge those two faults. Where they ran, each was
 caught: the CMFB fault read a model nonlinearity of 1.99 % FS at tt and
 0.36 % FS at ff_hot, and the blanking fault an agreement of 4.51 % FS at
-ff_hot.@FAULT_RECHECK@
+ff_hot. The three ended runs were made again afterwards in patched clean
+clones with `signoff sim signoff/gleanfront.toml model --corner C`: the CMFB
+fault read 2.33 % FS of nonlinearity at ss_cold, and the blanking fault an
+agreement of 4.40 % FS at tt and 4.35 % FS at ss_cold, so both faults are
+caught at every corner (model, transistors with the core extracted).
 
 The stretch rows are printed and gate nothing: net DC current reads up to
 2.00 nA against 2 nA, and noise up to 22.35 nV/rtHz against
