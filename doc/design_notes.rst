@@ -392,7 +392,10 @@ circuits. They are recorded because each one shaped the benches.
        the same one-channel deck took 19.8 s instead of 31.4 s and its
        output moved by 3 uV.
      - reltol stays at 1e-4, because with it every corner and sample has
-       run, and a looser tolerance has not been tried on them.
+       run. reltol 1e-3 also ran the first 0.75 ms of an edc case at tt
+       with 39 % fewer points (doc/runs/cost.txt), and has not been tried
+       at the other corners and samples, where each other looser step
+       control stopped some run.
    * - edc at tt stopped with a time step too small at 216.9 us, at the
        first bridge edge after reset, in its ten-channel transient, after
        the power-up presets had taken it through both supply ramps.
