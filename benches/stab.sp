@@ -36,7 +36,17 @@ Vsol    sol     0       1.0
 * through half of the inner segment, the inner electrode's double layer and
 * its 5 pF pad. The demodulator tracks straight, so the buffer's filter loads
 * the outputs.
-*
+.subckt gf_sense_drive sol es_p es_n rhalf=208.5
+Rin_p   sol  sol_p {rhalf}
+Rin_n   sol  sol_n {rhalf}
+Cdl_p   es_p sol_p 20n
+Rct_p   es_p sol_p 5Meg
+Cdl_n   es_n sol_n 20n
+Rct_n   es_n sol_n 5Meg
+Cpad_p  es_p 0     5p
+Cpad_n  es_n 0     5p
+.ends gf_sense_drive
+
 * Differential loop, broken at the OTA outputs and driven in antiphase,
 * because the input pair and the capacitor array share the summing nodes
 * inside amp_core.
@@ -55,14 +65,7 @@ Vinj_p  outp ota_p dc 0 ac {vac}
 Vinj_n  outn ota_n dc 0 ac {-vac}
 Iinj_p  0 ota_p dc 0 ac {iac}
 Iinj_n  0 ota_n dc 0 ac {-iac}
-Rin_p   sol sol_p {rhalf}
-Rin_n   sol sol_n {rhalf}
-Cdl_p   es_p sol_p 20n
-Rct_p   es_p sol_p 5Meg
-Cdl_n   es_n sol_n 20n
-Rct_n   es_n sol_n 5Meg
-Cpad_p  es_p 0 5p
-Cpad_n  es_n 0 5p
+Xsense  sol es_p es_n gf_sense_drive rhalf={rhalf}
 Cw_outp outp 0 30f
 Cw_outn outn 0 30f
 Cadc_p  out_p 0 5p
@@ -85,14 +88,7 @@ Xbuf    vdd 0 ib_buf dmp dmn out_p out_n                     buf
 Xexc    ib_exc ib_exc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 Vinj    ota_cm cmfb dc 0 ac {vac}
 Iinj    0 cmfb dc 0 ac {iac}
-Rin_p   sol sol_p {rhalf}
-Rin_n   sol sol_n {rhalf}
-Cdl_p   es_p sol_p 20n
-Rct_p   es_p sol_p 5Meg
-Cdl_n   es_n sol_n 20n
-Rct_n   es_n sol_n 5Meg
-Cpad_p  es_p 0 5p
-Cpad_n  es_n 0 5p
+Xsense  sol es_p es_n gf_sense_drive rhalf={rhalf}
 Cw_outp outp 0 30f
 Cw_outn outn 0 30f
 Cadc_p  out_p 0 5p
